@@ -1,0 +1,30 @@
+bands: every band at both ends of the tuning range
+.include cells/vco.spice
+.param vt=0.9 b0=0 b1=0 b2=0
+.include benches/vco_fixture.spice
+
+.control
+set num_threads=1
+save v(outp) v(outn) vsup#branch
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      let band = 4 * $bit2 + 2 * $bit1 + $bit0
+      set code = "$&band"
+      foreach vt 0.4 1.4
+        alterparam b0 = $bit0
+        alterparam b1 = $bit1
+        alterparam b2 = $bit2
+        alterparam vt = $vt
+        reset
+        tran 2p 80n 65n 2p
+        let vd = v(outp) - v(outn)
+        let isup = vsup#branch
+        wrdata bands_{$code}_{$vt}.dat vd isup
+        echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
+      end
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Biasing the pmos pair at 80 mV overdrive at ss_cold needs 2 to 3.5 mm of pfet_01v8_lvt, which adds 1.5 to 2.8 pF across the tank and drops band 7 below 2.6 GHz.
+     - serious
+     - The nmos pair is AC-coupled with its gates at vbn, so the tail drain sits near 0.25 V and the pmos pair can run at about 0.2 V overdrive. The gm cell's capacitance is taken from the operating point of the sized devices.
+     - tune (f_max_ghz at every corner); gm-cell capacitance in the design notes
+   * - 2
+     - With the varactor well at vdd, body effect lifts the threshold near 1 V and the low end of the tuning range has almost no slope (KVCO ratio 5 to 19).
+     - serious
+     - Each varactor well is tied to its channel, units are driven across the tank in mirrored pairs, and gate biases and weights come from a first-harmonic calculation at ss_cold and ff_hot.
+     - tune (kvco_ratio_low, kvco_ratio_high at every corner)
+   * - 3
+     - Two coupled halves of L/2 with k = 0.5 give 3.0 nH instead of 2.0 nH.
+     - serious
+     - Each half is L_diff/(2(1 + k)).
+     - inductor (l_diff_nh)
+   * - 4
+     - Against a pi model with C_ox/2 at each end, a loosely coupled spiral gives an SRF ratio of 2.1 to 2.3, outside 1 to 2.
+     - serious
+     - The turn spacing is chosen for r = 12 C_mm/C_ox of at least 1. The inductor model's comment shows the calculation.
+     - inductor (srf_ratio)
+   * - 5
+     - A model that ignores the inductor's series loss and takes the tank's differential peak as each varactor's amplitude reads about 1.5% high.
+     - serious
+     - The model uses omega^2 = 1/(LC) - (R_s/L)^2 with R_s at the corner temperature and the amplitude across each varactor from the block run.
+     - model bench (pending)
+   * - 6
+     - Starting an oscillating run from an initial condition at the tank peak leaves the coupling capacitors charged wrongly, and their offset decays with a time constant of 13 ns or more.
+     - serious
+     - Oscillating runs start from the DC operating point with a small fixed kick. Each point compares two consecutive 5 ns windows and fails if they differ by more than 0.5 MHz.
+     - tune and bands (failed_points, rows tune_settled and bands_settled)
+   * - 7
+     - At ss_cold the stack of pmos, nmos and tail with body effect leaves less than the tail's V_DSAT.
+     - serious
+     - The tail drain is held at about 0.25 V by vbn, independent of vdd.
+     - tail at ss_cold; tail_supply_mismatch
+   * - 8
+     - A 50 uA reference slews a large tail gate too slowly, and t90 reaches 215 to 410 ns.
+     - serious
+     - The reference is at least 0.1 mA, the tail gate filter is at most 20 ns, and the slew is part of the start-up budget.
+     - startup at every corner
+   * - 9
+     - Tail current and inductor loss were budgeted at tt only. The tail falls at ss_cold and the metal resistance rises at the high resistor corner, which leaves about 0.83 Vpp in band 0.
+     - minor
+     - Tail current, R_p and swing are tabulated at every corner in band 0, and the bias is sized for 1.0 Vpp at the worst one.
+     - tune (swing_min_vpp); tail (tail_ma)
+   * - 10
+     - Off bank switches with their nodes pulled to vdd see 2.4 V from gate to drain at ff.
+     - minor
+     - Off-state switch nodes are pulled to about 1.0 V.
+     - bank block run in the design notes
+   * - 11
+     - The CI budget was about 120 core-minutes, not 100.
+     - minor
+     - Consistent starts instead of longer runs, the tail's supply steps in one run.
+     - CI time of the landing
+   * - 12
+     - The start-up table added overlapping steps.
+     - minor
+     - The budget is written in tail current, 140 ns in all.
+     - startup
+   * - 13
+     - The off capacitance of a 12 ohm switch shrinks the bank step to 0.118 pF.
+     - minor
+     - Unit MIMs of 0.30 pF per side, and the off capacitance is listed.
+     - bands (overlap_min_mhz)
+   * - R1
+     - At vtune = 1.4 V a varactor with its gate at 0 V has 1.4 V of DC oxide voltage, so only 0.58 V of swing may reach it, yet the low end at ss_cold needs a large swing. With weak coupling division every row can pass while the oxide is overstressed.
+     - serious
+     - The tune bench prints the largest gate-oxide voltage of every varactor (vox_max_v) and the project's row varactor_oxide holds it to 1.98 V at every corner. Gate biases and coupling division are sized at the largest swing.
+     - tune (vox_max_v, row varactor_oxide)
+   * - R2
+     - Coverage, KVCO and swing are binding on the extracted core, but the plan judged them only in the schematic configuration, where 0.1 pF of unmodelled tank wiring at ss_hot can hide a miss of coverage_high.
+     - serious
+     - vco_core gets its own configuration of kind analog that runs tune, bands and model on the extracted core under the same limits, with DRC and LVS, and fails when the extracted netlist is missing.
+     - vco_core layout and its configuration (pending)
+   * - R3
+     - The model was to be compared only at band codes 000 and 111, so a model with two bit weights swapped passes while it is 8% off in the middle bands.
+     - serious
+     - The model bench also compares the model with the extracted transistors at the 16 points of the bands bench, and reports the worst error over both sets.
+     - model bench (pending)

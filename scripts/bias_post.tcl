@@ -1,0 +1,31 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+# power-up is timed from the supply at 90%, enable from the en pin at half supply
+proc print_bias {folder supply} {
+    lassign [measure::read_columns [file join $folder bias.dat] 3] time current enable rail
+    set powered [measure::edge_time $time $rail [expr {0.9 * $supply}]]
+    set falling [measure::edge_time $time [lmap v $enable {expr {-$v}}] [expr {-0.5 * $supply}]]
+    # the power-up record ends 1 ns before en starts to fall
+    set leaving [measure::edge_time $time [lmap v $enable {expr {-$v}}] [expr {-0.95 * $supply}]]
+    lassign [measure::window $time $current $powered [expr {$leaving - 1e-9}]] first_time first_current
+    set power_up [measure::settle_time $first_time $first_current $powered 0.1]
+
+    lassign [measure::window $time $enable $falling [lindex $time end]] after_time after_enable
+    set rising [measure::edge_time $after_time $after_enable [expr {0.5 * $supply}]]
+    lassign [measure::window $time $current $rising [lindex $time end]] second_time second_current
+    set enable_up [measure::settle_time $second_time $second_current $rising 0.1]
+
+    puts [format "bias_ma = %.4f" [expr {[lindex $current end] * 1e3}]]
+    puts [format "t_power_ns = %.3f" [expr {$power_up * 1e9}]]
+    puts [format "t_enable_ns = %.3f" [expr {$enable_up * 1e9}]]
+    puts [format "t_start_ns = %.3f" [expr {max($power_up, $enable_up) * 1e9}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "SIGNOFF_VDD is not set"
+        exit 2
+    }
+    print_bias $folder $env(SIGNOFF_VDD)
+}

@@ -1,0 +1,20 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+# t90 from enable (half supply at the en pin) to 90% of the final amplitude
+proc print_startup {folder supply} {
+    lassign [measure::read_columns [file join $folder startup.dat] 2] time differential enable
+    set edge [measure::edge_time $time $enable [expr {$supply / 2.0}]]
+    set final_start [expr {[lindex $time end] - 50e-9}]
+    lassign [measure::t90 $time $differential $edge $final_start] delay amplitude
+    puts [format "amplitude_final_v = %.4f" $amplitude]
+    puts [format "t90_ns = %.3f" [expr {$delay * 1e9}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "SIGNOFF_VDD is not set"
+        exit 2
+    }
+    print_startup $folder $env(SIGNOFF_VDD)
+}

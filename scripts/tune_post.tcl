@@ -1,0 +1,133 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+# figures of the tune and bands benches from the files that the deck wrote
+proc read_points {folder} {
+    set path [file join $folder points.txt]
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set points {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            error "$path: bad line: $line"
+        }
+        lappend points $line
+    }
+    close $channel
+    if {$points eq ""} {
+        error "$path lists no point"
+    }
+    return $points
+}
+
+proc measure_point {folder file} {
+    lassign [measure::read_columns [file join $folder $file] 2] time differential supply
+    set stop [lindex $time end]
+    set start [expr {$stop - 2 * $measure::window_ns * 1e-9}]
+    set swing [measure::peak_to_peak $time $differential $start $stop]
+    set current [expr {-[measure::average $time $supply $start $stop]}]
+    if {[catch {measure::settled_frequency $time $differential} frequency]} {
+        return [list "" $swing $current $frequency]
+    }
+    return [list $frequency $swing $current ""]
+}
+
+proc tune_figures {folder} {
+    set results {}
+    set failed 0
+    foreach point [read_points $folder] {
+        lassign $point band tune file
+        lassign [measure_point $folder $file] frequency swing current problem
+        if {$problem ne ""} {
+            incr failed
+            puts [format "point band %d vtune %.2f V failed: %s" $band $tune $problem]
+        } else {
+            puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}]]
+        }
+        dict lappend results $band [list $tune $frequency $swing $current]
+    }
+    return [list $results $failed]
+}
+
+proc band_curve {points} {
+    set ordered [lsort -real -index 0 $points]
+    set tunes {}
+    set frequencies {}
+    foreach point $ordered {
+        if {[lindex $point 1] eq ""} {
+            return ""
+        }
+        lappend tunes [lindex $point 0]
+        lappend frequencies [lindex $point 1]
+    }
+    return [list $tunes $frequencies]
+}
+
+proc print_tune {folder} {
+    lassign [tune_figures $folder] results failed
+    set bands [lsort -integer [dict keys $results]]
+    set frequencies {}
+    set swings {}
+    set currents {}
+    dict for {band points} $results {
+        foreach point $points {
+            if {[lindex $point 1] ne ""} {
+                lappend frequencies [lindex $point 1]
+            }
+            lappend swings [lindex $point 2]
+            lappend currents [lindex $point 3]
+        }
+    }
+    puts "failed_points = $failed"
+    if {$frequencies ne ""} {
+        puts [format "f_min_ghz = %.5f" [expr {[tcl::mathfunc::min {*}$frequencies] / 1e9}]]
+        puts [format "f_max_ghz = %.5f" [expr {[tcl::mathfunc::max {*}$frequencies] / 1e9}]]
+    }
+    puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
+    puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
+    foreach {name band} [list kvco_ratio_low [lindex $bands 0] kvco_ratio_high [lindex $bands end]] {
+        set curve [band_curve [dict get $results $band]]
+        if {$curve eq ""} {
+            puts "$name not measured: a point of band $band failed"
+            continue
+        }
+        puts [format "%s = %.4f" $name [measure::kvco_ratio {*}$curve]]
+    }
+}
+
+# adjacent bands overlap when band k at its highest frequency is above band k+1 at its lowest
+proc print_bands {folder} {
+    lassign [tune_figures $folder] results failed
+    puts "failed_points = $failed"
+    set bands [lsort -integer [dict keys $results]]
+    set overlaps {}
+    foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {
+        set low_curve [band_curve [dict get $results $lower]]
+        set high_curve [band_curve [dict get $results $upper]]
+        if {$low_curve eq "" || $high_curve eq ""} {
+            puts "overlap of bands $lower and $upper not measured"
+            return
+        }
+        set top_of_lower [tcl::mathfunc::max {*}[lindex $low_curve 1]]
+        set bottom_of_upper [tcl::mathfunc::min {*}[lindex $high_curve 1]]
+        lappend overlaps [expr {($top_of_lower - $bottom_of_upper) / 1e6}]
+    }
+    puts [format "overlap_min_mhz = %.3f" [tcl::mathfunc::min {*}$overlaps]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    switch -- [lindex $argv 0] {
+        tune {print_tune $folder}
+        bands {print_bands $folder}
+        default {
+            puts stderr "usage: tune_post.tcl tune|bands"
+            exit 2
+        }
+    }
+}

@@ -1,0 +1,268 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts tune_post.tcl]
+source [file join $root scripts startup_post.tcl]
+source [file join $root scripts tail_post.tcl]
+source [file join $root scripts bias_post.tcl]
+set cases [file join $root tests cases]
+set scratch [makeDirectory measure_scratch]
+
+proc sine {frequency amplitude stop {step 2e-12}} {
+    set time {}
+    set values {}
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        set t [expr {$i * $step}]
+        lappend time $t
+        lappend values [expr {$amplitude * sin(2 * acos(-1) * $frequency * $t)}]
+    }
+    return [list $time $values]
+}
+
+proc write_columns {path args} {
+    set channel [open $path w]
+    set time [lindex $args 0]
+    set count [llength $time]
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        foreach column [lrange $args 1 end] {
+            lappend row [lindex $time $i] [lindex $column $i]
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# frequency
+
+test frequency-known {2.4 GHz sine reads 2.4 GHz, not twice or half} -body {
+    lassign [sine 2.4e9 0.5 20e-9] time values
+    near [measure::settled_frequency $time $values] 2.4e9 1e5
+} -result 1
+
+test frequency-not-settled {a drift of 2 MHz between windows fails the point} -body {
+    set time {}
+    set values {}
+    set phase 0.0
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        set frequency [expr {$t < 15e-9 ? 2.400e9 : 2.402e9}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * 2e-12}]
+        lappend time $t
+        lappend values [expr {sin($phase)}]
+    }
+    measure::settled_frequency $time $values
+} -returnCodes error -match glob -result {not settled*}
+
+test frequency-too-short {a record shorter than two windows fails} -body {
+    lassign [sine 2.4e9 0.5 6e-9] time values
+    measure::settled_frequency $time $values
+} -returnCodes error -match glob -result {record shorter*}
+
+test crossings-rising-only {falling crossings are not counted} -body {
+    measure::rising_crossings {0 1 2 3 4} {1 -1 1 -1 1}
+} -result {1.5 3.5}
+
+# amplitude and averages
+
+test swing-known {peak to peak of a 0.5 V sine is 1.0 V} -body {
+    lassign [sine 2.4e9 0.5 10e-9] time values
+    near [measure::peak_to_peak $time $values 0 10e-9] 1.0 1e-3
+} -result 1
+
+test average-ramp {average of a ramp over its second half} -body {
+    measure::average {0 1 2 3 4} {0 1 2 3 4} 2 4
+} -result 3.0
+
+test average-empty {an empty window fails} -body {
+    measure::average {0 1 2} {0 1 2} 5 6
+} -returnCodes error -match glob -result {no samples*}
+
+# kvco
+
+test kvco-ratio-known {slopes -200, -120, -80, -40 MHz/V give 5} -body {
+    near [measure::kvco_ratio {0.4 0.65 0.9 1.15 1.4} {2.500e9 2.450e9 2.420e9 2.400e9 2.390e9}] 5.0 1e-9
+} -result 1
+
+test kvco-ratio-reversed {the same slopes in the other order give 5} -body {
+    near [measure::kvco_ratio {0.4 0.65 0.9 1.15 1.4} {2.500e9 2.490e9 2.470e9 2.440e9 2.390e9}] 5.0 1e-9
+} -result 1
+
+test kvco-wrong-sign {a rising segment fails the ratio} -body {
+    measure::kvco_ratio {0.4 0.65 0.9} {2.50e9 2.49e9 2.495e9}
+} -result 999
+
+test kvco-zero {a flat segment fails the ratio} -body {
+    measure::kvco_ratio {0.4 0.65 0.9} {2.50e9 2.50e9 2.49e9}
+} -result 999
+
+test kvco-order {tuning voltages out of order fail} -body {
+    measure::kvco_slopes {0.9 0.4} {2.4e9 2.5e9}
+} -returnCodes error -match glob -result {tuning voltages must rise*}
+
+# start-up
+
+test t90-known {exponential settling with tau 20 ns reaches 90% after 46 ns} -body {
+    set time {}
+    set values {}
+    set enable 20e-9
+    for {set i 0} {$i <= 100000} {incr i} {
+        set t [expr {$i * 4e-12}]
+        set envelope [expr {$t < $enable ? 0.0 : 0.6 * (1 - exp(-($t - $enable) / 20e-9))}]
+        lappend time $t
+        lappend values [expr {$envelope * sin(2 * acos(-1) * 2.4e9 * $t)}]
+    }
+    lassign [measure::t90 $time $values $enable 350e-9] delay amplitude
+    list [near $delay [expr {20e-9 * log(10)}] 0.5e-9] [near $amplitude 0.6 2e-3]
+} -result {1 1}
+
+test t90-never {an amplitude that collapses never reaches 90% after enable} -body {
+    measure::t90 {0 1 2 3 4 5 6 7 8 9} {0 0 0 0 0 0.1 -0.1 0.1 -0.1 0.1} 10 4
+} -returnCodes error -match glob -result {*}
+
+test edge-rising {the enable edge is the rising one at half supply} -body {
+    measure::edge_time {0 1 2 3 4} {1.8 0 0 1.8 1.8} 0.9
+} -result 2.5
+
+test settle-time {a step that overshoots settles when it stays within 10%} -body {
+    measure::settle_time {0 1 2 3 4 5} {0 1.5 0.8 1.05 1.0 1.0} 0 0.1
+} -result 3
+
+# files
+
+test file-missing {a missing waveform fails} -body {
+    measure::read_columns [file join $cases no_such.dat] 1
+} -returnCodes error -match glob -result {missing waveform*}
+
+test file-garbled {a field that is no number fails} -body {
+    measure::read_columns [file join $cases garbled.dat] 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test file-short-row {a row with missing fields fails} -body {
+    measure::read_columns [file join $cases short_row.dat] 2
+} -returnCodes error -match glob -result {*expected 4 fields*}
+
+test points-garbled {a garbled points list fails} -body {
+    file copy -force [file join $cases bad_points.txt] [file join $scratch points.txt]
+    read_points $scratch
+} -returnCodes error -match glob -result {*bad line*}
+
+# bench figures
+
+proc capture_output {command args} {
+    set buffer {}
+    rename ::puts ::measure_real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] \n
+        } else {
+            ::measure_real_puts {*}$args
+        }
+    }
+    set ::captured {}
+    try {
+        $command {*}$args
+    } finally {
+        rename ::puts {}
+        rename ::measure_real_puts ::puts
+    }
+    return $::captured
+}
+
+
+proc write_band {folder band highest lowest} {
+    set channel [open [file join $folder points.txt] a]
+    foreach tune {0.4 1.4} frequency [list $highest $lowest] {
+        lassign [sine $frequency 0.4 20e-9] time values
+        set supply [lmap t $time {expr {-3.0e-3}}]
+        set name tune_${band}_$tune.dat
+        write_columns [file join $folder $name] $time $values $supply
+        puts $channel "$band $tune $name"
+    }
+    close $channel
+}
+
+test bands-overlap {band 0 tops at 2.35 GHz and band 1 starts at 2.34 GHz: 10 MHz} -body {
+    set folder [makeDirectory overlap_positive]
+    write_band $folder 0 2.35e9 2.30e9
+    write_band $folder 1 2.39e9 2.34e9
+    lindex [split [string trim [capture_output print_bands $folder]] \n] end
+} -result {overlap_min_mhz = 10.000}
+
+test bands-overlap-value {overlap is positive when bands overlap and negative with a gap} -body {
+    set folder [makeDirectory overlap_both]
+    write_band $folder 0 2.35e9 2.30e9
+    write_band $folder 1 2.39e9 2.34e9
+    write_band $folder 2 2.45e9 2.40e9
+    set lines [split [string trim [capture_output print_bands $folder]] \n]
+    lindex $lines end
+} -result {overlap_min_mhz = -10.000}
+
+test tune-figures {tune prints the lowest and highest frequency and the supply current} -body {
+    set folder [makeDirectory tune_figures]
+    write_band $folder 0 2.35e9 2.30e9
+    write_band $folder 7 2.70e9 2.62e9
+    set text [capture_output print_tune $folder]
+    list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text]
+} -result {1 1 1 1}
+
+test tail-change {1.9, 2.0 and 2.1 mA over the steps is a 10% change} -body {
+    set folder [makeDirectory tail_change]
+    set time {}
+    set differential {}
+    set current {}
+    for {set i 0} {$i <= 3600} {incr i} {
+        set t [expr {$i * 50e-12}]
+        lappend time $t
+        lappend differential [expr {0.5 * sin(2 * acos(-1) * 2.4e9 * $t)}]
+        lappend current [expr {$t < 60.5e-9 ? 1.9e-3 : ($t < 120.5e-9 ? 2.0e-3 : 2.1e-3)}]
+    }
+    write_columns [file join $folder tail.dat] $time $differential $current
+    set text [capture_output print_tail $folder]
+    regexp {change_pct = ([0-9.]+)} $text -> value
+    near $value 10.0 0.01
+} -result 1
+
+test bias-start {power-up with tau 10 ns and enable with tau 20 ns: t_start is 46 ns} -body {
+    set folder [makeDirectory bias_start]
+    set time {}
+    set current {}
+    set enable {}
+    set rail {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 100e-12}]
+        set supply [expr {$t < 100e-9 ? 1.8 * $t / 100e-9 : 1.8}]
+        set pin [expr {$t < 100e-9 ? $supply : ($t < 300e-9 ? 1.8 : ($t < 300.5e-9 ? 1.8 - 1.8 * ($t - 300e-9) / 0.5e-9 : ($t < 400e-9 ? 0.0 : 1.8)))}]
+        if {$t < 90e-9} {
+            set value 0.0
+        } elseif {$t < 300e-9} {
+            set value [expr {0.3e-3 * (1 - exp(-($t - 90e-9) / 10e-9))}]
+        } elseif {$t < 400e-9} {
+            set value 0.0
+        } else {
+            set value [expr {0.3e-3 * (1 - exp(-($t - 400e-9) / 20e-9))}]
+        }
+        lappend time $t
+        lappend current $value
+        lappend enable $pin
+        lappend rail $supply
+    }
+    write_columns [file join $folder bias.dat] $time $current $enable $rail
+    set text [capture_output print_bias $folder 1.8]
+    regexp {t_power_ns = ([0-9.]+)} $text -> power
+    regexp {t_start_ns = ([0-9.]+)} $text -> start
+    list [near $power [expr {10 * log(10)}] 0.2] [near $start [expr {20 * log(10)}] 0.2]
+} -result {1 1}
+
+test bias-missing {a bias record without the supply column fails} -body {
+    set folder [makeDirectory bias_missing]
+    write_columns [file join $folder bias.dat] {0 1e-9 2e-9} {0 1 2} {0 1 2}
+    print_bias $folder 1.8
+} -returnCodes error -match glob -result {*expected 6 fields*}
+
+cleanupTests
