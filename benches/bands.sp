@@ -6,6 +6,8 @@ bands: every band at both ends of the tuning range
 .control
 set num_threads=1
 save v(outp) v(outn) vsup#branch
+* band 0 switch, for its gate-drain voltage
+save v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xcell1.left) v(xdut.xcore.xbank.xcell1.right)
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1
@@ -20,7 +22,10 @@ foreach bit2 0 1
         tran 2p 80n 65n 2p
         let vd = v(outp) - v(outn)
         let isup = vsup#branch
-        wrdata bands_{$code}_{$vt}.dat vd isup
+        let left = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.left))
+        let right = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.right))
+        let stress = (left + right + abs(left - right)) / 2
+        wrdata bands_{$code}_{$vt}.dat vd isup stress
         echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
       end
     end

@@ -6,6 +6,8 @@ tune: lowest and highest band at five tuning voltages
 .control
 set num_threads=1
 save v(outp) v(outn) vsup#branch
+* varactor gates and channels, for the oxide voltage
+save v(xdut.xcore.xvar.gate1p) v(xdut.xcore.xvar.chan1p) v(xdut.xcore.xvar.gate1n) v(xdut.xcore.xvar.chan1n) v(xdut.xcore.xvar.gate2p) v(xdut.xcore.xvar.chan2p) v(xdut.xcore.xvar.gate2n) v(xdut.xcore.xvar.chan2n) v(xdut.xcore.xvar.gate3p) v(xdut.xcore.xvar.chan3p) v(xdut.xcore.xvar.gate3n) v(xdut.xcore.xvar.chan3n) v(xdut.xcore.xvar.gate4p) v(xdut.xcore.xvar.chan4p) v(xdut.xcore.xvar.gate4n) v(xdut.xcore.xvar.chan4n) v(xdut.xcore.xvar.gate5p) v(xdut.xcore.xvar.chan5p) v(xdut.xcore.xvar.gate5n) v(xdut.xcore.xvar.chan5n) v(xdut.xcore.xvar.gate6p) v(xdut.xcore.xvar.chan6p) v(xdut.xcore.xvar.gate6n) v(xdut.xcore.xvar.chan6n) v(xdut.xcore.xvar.gate7p) v(xdut.xcore.xvar.chan7p) v(xdut.xcore.xvar.gate7n) v(xdut.xcore.xvar.chan7n)
 foreach band 0 7
   foreach vt 0.4 0.65 0.9 1.15 1.4
     alterparam vt = $vt
@@ -22,7 +24,12 @@ foreach band 0 7
     tran 2p 80n 65n 2p
     let vd = v(outp) - v(outn)
     let isup = vsup#branch
-    wrdata tune_{$band}_{$vt}.dat vd isup
+    let oxide = 0 * vd
+    foreach unit 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n 7p 7n
+      let across = abs(v(xdut.xcore.xvar.gate{$unit}) - v(xdut.xcore.xvar.chan{$unit}))
+      let oxide = (oxide + across + abs(oxide - across)) / 2
+    end
+    wrdata tune_{$band}_{$vt}.dat vd isup oxide
     echo "$band $vt tune_{$band}_{$vt}.dat" >> points.txt
   end
 end

@@ -116,6 +116,19 @@ proc measure::peak_to_peak {time values start stop} {
     return [expr {$high - $low}]
 }
 
+proc measure::maximum {time values start stop} {
+    set high ""
+    foreach t $time v $values {
+        if {$t >= $start && $t <= $stop && ($high eq "" || $v > $high)} {
+            set high $v
+        }
+    }
+    if {$high eq ""} {
+        error "no samples between $start and $stop s"
+    }
+    return $high
+}
+
 proc measure::average {time values start stop} {
     set area 0.0
     set span 0.0

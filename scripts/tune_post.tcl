@@ -26,15 +26,16 @@ proc read_points {folder} {
 }
 
 proc measure_point {folder file} {
-    lassign [measure::read_columns [file join $folder $file] 2] time differential supply
+    lassign [measure::read_columns [file join $folder $file] 3] time differential supply stress
     set stop [lindex $time end]
     set start [expr {$stop - 2 * $measure::window_ns * 1e-9}]
     set swing [measure::peak_to_peak $time $differential $start $stop]
     set current [expr {-[measure::average $time $supply $start $stop]}]
+    set peak [measure::maximum $time $stress $start $stop]
     if {[catch {measure::settled_frequency $time $differential} frequency]} {
-        return [list "" $swing $current $frequency]
+        return [list "" $swing $current $peak $frequency]
     }
-    return [list $frequency $swing $current ""]
+    return [list $frequency $swing $current $peak ""]
 }
 
 proc tune_figures {folder} {
@@ -42,14 +43,14 @@ proc tune_figures {folder} {
     set failed 0
     foreach point [read_points $folder] {
         lassign $point band tune file
-        lassign [measure_point $folder $file] frequency swing current problem
+        lassign [measure_point $folder $file] frequency swing current peak problem
         if {$problem ne ""} {
             incr failed
             puts [format "point band %d vtune %.2f V failed: %s" $band $tune $problem]
         } else {
             puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}]]
         }
-        dict lappend results $band [list $tune $frequency $swing $current]
+        dict lappend results $band [list $tune $frequency $swing $current $peak]
     }
     return [list $results $failed]
 }
@@ -74,6 +75,7 @@ proc print_tune {folder} {
     set frequencies {}
     set swings {}
     set currents {}
+    set peaks {}
     dict for {band points} $results {
         foreach point $points {
             if {[lindex $point 1] ne ""} {
@@ -81,6 +83,7 @@ proc print_tune {folder} {
             }
             lappend swings [lindex $point 2]
             lappend currents [lindex $point 3]
+            lappend peaks [lindex $point 4]
         }
     }
     puts "failed_points = $failed"
@@ -90,6 +93,7 @@ proc print_tune {folder} {
     }
     puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
     puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
+    puts [format "vox_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
     foreach {name band} [list kvco_ratio_low [lindex $bands 0] kvco_ratio_high [lindex $bands end]] {
         set curve [band_curve [dict get $results $band]]
         if {$curve eq ""} {
@@ -104,6 +108,13 @@ proc print_tune {folder} {
 proc print_bands {folder} {
     lassign [tune_figures $folder] results failed
     puts "failed_points = $failed"
+    set peaks {}
+    dict for {band points} $results {
+        foreach point $points {
+            lappend peaks [lindex $point 4]
+        }
+    }
+    puts [format "vgd_switch_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
     set bands [lsort -integer [dict keys $results]]
     set overlaps {}
     foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {

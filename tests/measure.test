@@ -175,13 +175,14 @@ proc capture_output {command args} {
 }
 
 
-proc write_band {folder band highest lowest} {
+proc write_band {folder band highest lowest {stress {1.2 1.2}}} {
     set channel [open [file join $folder points.txt] a]
-    foreach tune {0.4 1.4} frequency [list $highest $lowest] {
+    foreach tune {0.4 1.4} frequency [list $highest $lowest] peak $stress {
         lassign [sine $frequency 0.4 20e-9] time values
         set supply [lmap t $time {expr {-3.0e-3}}]
+        set oxide [lmap t $time {expr {$peak * abs(sin(2 * acos(-1) * 2.4e9 * $t))}}]
         set name tune_${band}_$tune.dat
-        write_columns [file join $folder $name] $time $values $supply
+        write_columns [file join $folder $name] $time $values $supply $oxide
         puts $channel "$band $tune $name"
     }
     close $channel
@@ -210,6 +211,42 @@ test tune-figures {tune prints the lowest and highest frequency and the supply c
     set text [capture_output print_tune $folder]
     list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text]
 } -result {1 1 1 1}
+
+test tune-oxide {the largest oxide voltage over the points, wherever it is} -body {
+    set first [makeDirectory oxide_first]
+    write_band $first 0 2.35e9 2.30e9 {1.95 1.20}
+    write_band $first 7 2.70e9 2.62e9 {1.10 1.30}
+    set second [makeDirectory oxide_second]
+    write_band $second 0 2.35e9 2.30e9 {1.20 1.10}
+    write_band $second 7 2.70e9 2.62e9 {1.30 1.95}
+    list [regexp {vox_max_v = 1.95} [capture_output print_tune $first]] [regexp {vox_max_v = 1.95} [capture_output print_tune $second]]
+} -result {1 1}
+
+test bands-stress {the switch stress is the largest over every band} -body {
+    set folder [makeDirectory bands_stress]
+    write_band $folder 0 2.35e9 2.30e9 {1.50 1.70}
+    write_band $folder 1 2.39e9 2.34e9 {1.60 1.40}
+    regexp {vgd_switch_max_v = 1.70} [capture_output print_bands $folder]
+} -result 1
+
+test tune-failed-point {a point that does not settle is counted and its band has no ratio} -body {
+    set folder [makeDirectory tune_failed]
+    write_band $folder 0 2.35e9 2.30e9
+    write_band $folder 7 2.70e9 2.62e9
+    set time {}
+    set values {}
+    set phase 0.0
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        set phase [expr {$phase + 2 * acos(-1) * ($t < 15e-9 ? 2.70e9 : 2.71e9) * 2e-12}]
+        lappend time $t
+        lappend values [expr {sin($phase)}]
+    }
+    set flat [lmap t $time {expr {0.0}}]
+    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat
+    set text [capture_output print_tune $folder]
+    list [regexp {failed_points = 1} $text] [regexp {kvco_ratio_high =} $text] [regexp {kvco_ratio_low =} $text]
+} -result {1 0 1}
 
 test tail-change {1.9, 2.0 and 2.1 mA over the steps is a 10% change} -body {
     set folder [makeDirectory tail_change]

@@ -1,0 +1,75 @@
+# 2.4 GHz LC VCO core on SKY130
+
+A complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver. It covers 2.30 to 2.60 GHz in eight bands and runs from 1.62 to 1.98 V over -40 to 85 C. The tank is one centre-tapped symmetric inductor of 2.0 nH, driven differentially and modelled with the distributed capacitance model, so its substrate capacitance is charged at one third of what the usual single-ended pi model charges. Coarse tuning is a 3-bit switched MIM bank on static band pins, fine tuning is a set of inversion-mode pfet_01v8 varactors on vtune, and a beta-multiplier bias with its own start-up circuit sets the tail current.
+
+```
+              vdd
+               |
+        +------+--------+                 +-------------+
+        |   vco_gm      |   outp   outn   |   vco_ind   |
+ vbn  ->|  pmos pair    |---+--------+----|  p  ct  n   |  (model, not drawn)
+ iref ->|  nmos pair,AC |   |        |    +-------------+
+        |  nmos tail    |   +vco_var-+    <- vtune
+        +------+--------+   +vco_bank+    <- band[2:0]
+               |            +--40fF--+    (divider input, in benches)
+              vss
+ en -> vco_bias (beta multiplier, start-up) -> iref, vbn, istr
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for core and bias |
+| en | input | CMOS level | high runs the bias and the core; low leaves only leakage |
+| vtune | input | 0.4 to 1.4 V | fine tuning from the loop filter, KVCO negative, no DC current |
+| band0, band1, band2 | input | CMOS level, static | band 0 (000) is the lowest frequency, band 7 (111) the highest |
+| outp, outn | output | | tank nodes, each to be loaded by about 40 fF of divider input |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`.
+
+| Block | Contents |
+|---|---|
+| vco | top level: core, bias and inductor |
+| vco_ind | lumped distributed-capacitance model of the centre-tapped inductor, never drawn |
+| vco_core | vco_gm, vco_var, vco_bank and supply decoupling; the block to be drawn |
+| vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail and its reference |
+| vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string and level-shifted tuning feed |
+| vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches and drivers |
+| vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current |
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make sim` | the main job: the tune bench at the typical corner, with its frequency table |
+| `make test` | everything CI runs: the measurement tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
+
+## Tools
+
+The project needs ngspice (45), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`). `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. `make test` installs Tcl and make from Debian's packages when they are missing.
+
+## Sign-off
+
+`signoff/vco.limits.toml` holds the locked limits of the specification and is a byte-equal copy of the locked file. `signoff/vco.toml` includes it, lists the leaf cells (vco_core, vco_bias, vco_ind) and the benches, and adds the project's own rows. The benches are plain ngspice decks in `benches/`, and Tcl scripts in `scripts/` turn their waveforms into figures. The tests of those scripts are in `tests/`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| inductor | .ac of vco_ind and of the pi model | l_diff_nh, q_diff, srf_ratio |
+| tune | bands 0 and 7 at vtune 0.4, 0.65, 0.9, 1.15 and 1.4 V | f_min_ghz, f_max_ghz, kvco_ratio_low, kvco_ratio_high, swing_min_vpp, idd_max_ma, vox_max_v, failed_points |
+| bands | every band at 0.4 and 1.4 V | overlap_min_mhz, failed_points |
+| startup | en rising with the supply up, growth from seeded tank noise | t90_ns |
+| tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
+| bias | supply ramp with en high, then en toggled | t_start_ns |
+
+Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
+
+Documents: `doc/design_review.rst` (the review of the plan), `doc/design_notes.rst` (design failures, their causes and fixes, and the sizing runs).
