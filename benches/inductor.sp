@@ -4,6 +4,8 @@ vco_ind against the single-ended pi model
 * dcm model, driven across p and n
 xind p n ct 0 vco_ind
 idiff n p dc 0 ac 1
+* tank common mode on the centre tap, an AC ground under differential drive by symmetry
+vct ct 0 {vdd - 0.8}
 
 * usual pi model: same L_diff and R, C_ox/2 at each end, n grounded
 lpi pp pm 2.0n
