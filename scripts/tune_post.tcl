@@ -108,13 +108,24 @@ proc print_tune {folder} {
 proc print_bands {folder} {
     lassign [tune_figures $folder] results failed
     puts "failed_points = $failed"
-    set peaks {}
+    # the probed switch is bit 0, off in even band codes
+    set off {}
+    set on {}
     dict for {band points} $results {
         foreach point $points {
-            lappend peaks [lindex $point 4]
+            if {$band % 2 == 0} {
+                lappend off [lindex $point 4]
+            } else {
+                lappend on [lindex $point 4]
+            }
         }
     }
-    puts [format "vgd_switch_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
+    if {$off ne ""} {
+        puts [format "vgd_off_max_v = %.4f" [tcl::mathfunc::max {*}$off]]
+    }
+    if {$on ne ""} {
+        puts [format "vgd_on_max_v = %.4f" [tcl::mathfunc::max {*}$on]]
+    }
     set bands [lsort -integer [dict keys $results]]
     set overlaps {}
     foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {

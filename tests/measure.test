@@ -222,12 +222,15 @@ test tune-oxide {the largest oxide voltage over the points, wherever it is} -bod
     list [regexp {vox_max_v = 1.95} [capture_output print_tune $first]] [regexp {vox_max_v = 1.95} [capture_output print_tune $second]]
 } -result {1 1}
 
-test bands-stress {the switch stress is the largest over every band} -body {
+test bands-stress {off-state stress comes from even codes and on-state from odd ones} -body {
     set folder [makeDirectory bands_stress]
     write_band $folder 0 2.35e9 2.30e9 {1.50 1.70}
-    write_band $folder 1 2.39e9 2.34e9 {1.60 1.40}
-    regexp {vgd_switch_max_v = 1.70} [capture_output print_bands $folder]
-} -result 1
+    write_band $folder 1 2.39e9 2.34e9 {1.90 1.40}
+    write_band $folder 2 2.45e9 2.38e9 {1.20 1.60}
+    write_band $folder 3 2.50e9 2.43e9 {1.30 1.95}
+    set text [capture_output print_bands $folder]
+    list [regexp {vgd_off_max_v = 1.70} $text] [regexp {vgd_on_max_v = 1.95} $text]
+} -result {1 1}
 
 test tune-failed-point {a point that does not settle is counted and its band has no ratio} -body {
     set folder [makeDirectory tune_failed]
