@@ -7,3 +7,88 @@ Inductor model
 --------------
 
 The first cut of vco_ind gave a differential Q of 8.45 at 2.4 GHz and 27 C (``signoff sim signoff/vco.toml inductor --corner tt``), above the 7.8 to 8.2 window. The series resistors had been sized for the track's DC resistance alone, but the substrate branches load the tank less than estimated under differential drive. The effective length of each half's res_generic_m5 was raised from 760 um to 800 um, which gives Q 8.03, l_diff_nh 2.000 and srf_ratio 1.645 in the same run.
+
+gm cell
+-------
+
+With the pair sizes first planned (nfet_01v8_lvt 40 um and pfet_01v8_lvt 240 um per side), the swing at ss_hot in band 0 was 0.95 Vpp with a small-signal start-up margin of 1.21, in a block run with an ideal stand-in capacitor for the tank (scratch deck, not part of the project). R_p falls to about 130 ohm there and the pair does not switch the whole tail current at 85 C. The nmos pair was widened to 80 um (16 fingers of 5 um) and the pmos pair set to 300 um, which gave 1.12 Vpp and a margin of 1.41 in the same block run. A wider nmos pair does not help, because the coupling MIM then divides the gate swing down.
+
+The tail mirrors the reference 38.5 times instead of 35, because the tail drain sits at 0.25 V while the diode sits near 0.74 V.
+
+vbn replica
+-----------
+
+The bias block was first built with its replica at the planned pair density of 43.75 uA/um, while the gm cell had moved to 21.9 uA/um. The replica was changed to one full 5 um finger at 1.1 times iref, the pair's own finger and density. The gm bench then reads a tail drain of 0.259 V at tt and 0.222 V at ss_cold (``signoff sim signoff/vco.toml gm --corner tt`` and ``--corner ss_cold``).
+
+Bias
+----
+
+All of the following were block runs of vco_bias with a stand-in load of kit devices (scratch decks, not part of the project).
+
+- A supply change of 11% came from short pfet_01v8_lvt cascodes (L 0.35 um) with little output resistance. Longer and wider mirror and cascode devices fixed it.
+- A change of 2.9% came from the 2x nmos of the loop sitting near triode at a V_DS of 0.11 V. A twice-as-wide nmos cascode and a larger cascode bias resistor fixed it.
+- The start-up after en took 82 to 93 ns because of a slow pole at the pmos cascode gate and an early release of the start-up pull-down. Smaller pmos gate area, a 40 uA loop and a later release brought it to 31 to 40 ns.
+- A first sense pull-up drew a steady 1.5 to 3% of the loop current. Its gate now follows the nmos cascode gate, which turns it off once the loop runs.
+- The pure constant-gm loop (all lvt) gave iref from 56 uA at ss_cold to 182 uA at ff_hot. A loop whose 1x device is nfet_01v8 and whose 2x device is nfet_01v8_lvt puts the threshold difference across the resistor and keeps iref flat over temperature (101.9, 102.9 and 103.0 uA at -40, 27 and 85 C at tt). The spread over process corners remains 85 to 131 uA, set mostly by res_high_po.
+- pfet_01v8 at W 0.42 um and L 20 um stops ngspice at the ss corner with a fatal model error (negative Pclm), so such a long device is not used.
+
+Varactor and bank
+-----------------
+
+The varactor was sized in block runs with ideal sinusoids on the tank nodes (scratch decks, not part of the project).
+
+1. Channels fed straight from vtune, with gate biases that follow the pfet threshold, gave a KVCO ratio of 2.7 with 1.94 V on the oxide, too close to both limits.
+2. Two pairs fed from a level-shifted copy of vtune (vtune plus the V_GS of a pfet_01v8_lvt follower, clamped near 1.3 V) keep the low-end step near 0.4 V at every corner. With 14 units of 120 um the varactor alone had 0.96 pF, which capped band 7 near 2.61 GHz.
+3. Units of 96 um and bank MIMs at 0.9 of the first size gave a worst ratio of 2.08 and at most 1.85 V on the oxide in the block runs.
+
+The plan expected the pfet_01v8 varactor never to reach accumulation in the tuning range. In the PDK's model the capacitance rises again above a gate-to-channel voltage of about -0.3 V. The whole block stays monotonic in small signal over vtune 0.4 to 1.4 V, but the mid and high-end groups alone are not. The n-well to substrate capacitance of each varactor is an estimated 16 fF wire load, because the model library has no diode for it.
+
+The block runs with ideal drive showed the AC-coupled varactor nodes drifting by 0.2 V at a 2 ps maximum step, which was traced to integration error in that drive arrangement. In the oscillator itself the step makes no such difference: at ss_cold, band 0, vtune 0.4 V, the tune bench's deck gave 2280.251 MHz at a 2 ps maximum step and 2280.247 MHz at 0.5 ps (deck of ``signoff run signoff/vco.toml``, tune at ss_cold, rerun by hand with the step changed). The benches keep 2 ps.
+
+The band 0 switch reached 2.04 V from gate to drain at ff_hot in the first whole run. This happens while the switch is on, with its gate at vdd (1.98 V) and its plate dipping below vss by the residual swing. The review finding concerns the off state, so the bands bench now prints the off-state figure (vgd_off_max_v, row bank_switch_off_stress) and the on-state figure (vgd_on_max_v) separately. The bit-0 switch is on in even band codes, because band 0 has every switch on. Rescored from the same whole run, the off-state peak is 1.56 V at ff_hot and the on-state peak 2.04 V. The on-state value is vdd plus about 60 mV and has no row of its own.
+
+Benches
+-------
+
+- Tune points run for 60 ns first. The two 5 ns windows at the end differed by 0.6 MHz, because the amplitude was still settling through the coupling and tail-filter time constants. The runs now last 80 ns and are recorded from 65 ns.
+- ngspice's .meas does not work on a noise analysis, so the start-up bench takes the mean of inoise_spectrum from 2.0 to 2.8 GHz to size its seeded noise current.
+- The first gm bench held the tank nodes together with an ideal 1 uH inductor. Its operating point came out latched (1.1 pF and a positive conductance at tt). The bench now uses vco_ind as the DC path and subtracts the admittance of a second vco_ind alone.
+- The crossing interpolation in the measurement scripts used integer division for integer samples, which the test of rising crossings caught. It now divides in floating point.
+- The inductor bench left the model's centre tap floating, so its operating point came only from ngspice's transient fallback. The centre tap is now held at the tank common mode, which by symmetry does not change the differential impedance.
+
+Runs behind the review findings
+-------------------------------
+
+Unless another command is named, the figures are from the schematic in ``signoff run signoff/vco.toml`` of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Finding
+     - Figure
+     - Run
+   * - 1
+     - gm cell differential capacitance 0.494 pF at tt and 0.437 pF at ss_cold, small signal at the operating point, tail on
+     - ``signoff sim signoff/vco.toml gm --corner tt`` (and ``--corner ss_cold``)
+   * - 2
+     - first-harmonic KVCO ratio of the varactor and bank alone: 1.89 (band 0) and 1.84 (band 7) at ss_cold, 2.06 and 1.90 at ff_hot; in the oscillator kvco_ratio_low 1.47 to 1.85 and kvco_ratio_high 1.41 to 1.80 over the five corners
+     - block runs with ideal drive (scratch decks, not part of the project); tune bench
+   * - 3
+     - l_diff_nh 2.000
+     - inductor bench, every corner
+   * - 4
+     - srf_ratio 1.645 (r = 1.62 in the model's geometry comment)
+     - inductor bench, every corner
+   * - 6
+     - failed_points 0 in every tune and bands run, every corner
+     - tune and bands benches
+   * - 7
+     - tail_supply 1.37% at ss_cold
+     - tail bench
+   * - 8
+     - t90_ns 79.2 at ss_cold, 148.4 at ss_hot
+     - startup bench
+   * - 9
+     - band 0 core current, swing and range per corner in the README; R_p in band 0 from a block run of the gm cell with an ideal stand-in capacitor: 199 ohm (tt), 209 (ss_cold), 130 (ss_hot), 346 (ff_cold), 221 (ff_hot)
+     - tail and tune benches; block run (scratch deck, not part of the project)

@@ -108,12 +108,12 @@ proc print_tune {folder} {
 proc print_bands {folder} {
     lassign [tune_figures $folder] results failed
     puts "failed_points = $failed"
-    # the probed switch is bit 0, off in even band codes
+    # the probed switch is bit 0, on in even band codes (band 0 has every switch on)
     set off {}
     set on {}
     dict for {band points} $results {
         foreach point $points {
-            if {$band % 2 == 0} {
+            if {$band % 2 == 1} {
                 lappend off [lindex $point 4]
             } else {
                 lappend on [lindex $point 4]

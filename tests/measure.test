@@ -222,14 +222,14 @@ test tune-oxide {the largest oxide voltage over the points, wherever it is} -bod
     list [regexp {vox_max_v = 1.95} [capture_output print_tune $first]] [regexp {vox_max_v = 1.95} [capture_output print_tune $second]]
 } -result {1 1}
 
-test bands-stress {off-state stress comes from even codes and on-state from odd ones} -body {
+test bands-stress {off-state stress comes from odd codes and on-state from even ones} -body {
     set folder [makeDirectory bands_stress]
     write_band $folder 0 2.35e9 2.30e9 {1.50 1.70}
     write_band $folder 1 2.39e9 2.34e9 {1.90 1.40}
     write_band $folder 2 2.45e9 2.38e9 {1.20 1.60}
     write_band $folder 3 2.50e9 2.43e9 {1.30 1.95}
     set text [capture_output print_bands $folder]
-    list [regexp {vgd_off_max_v = 1.70} $text] [regexp {vgd_on_max_v = 1.95} $text]
+    list [regexp {vgd_off_max_v = 1.95} $text] [regexp {vgd_on_max_v = 1.70} $text]
 } -result {1 1}
 
 test tune-failed-point {a point that does not settle is counted and its band has no ratio} -body {

@@ -18,7 +18,42 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet), from the run `signoff run signoff/vco.toml` of this revision at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). The worst value over the corners is given with the corner where it occurs.
+
+| Row | Limit | Worst | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.229 GHz | tt | tune | met |
+| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.734 GHz | tt | tune | met |
+| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.272 GHz | ff_cold | tune | met |
+| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.694 GHz | ff_hot | tune | met |
+| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 14.7 MHz | ff_cold | bands | met |
+| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 1.85 | ss_cold | tune | met |
+| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 1.80 | ss_cold | tune | met |
+| differential swing (swing) | at least 0.8 Vpp | 0.903 Vpp | ss_hot | tune | met |
+| 90% amplitude after enable (startup) | at most 200 ns | 148.4 ns | ss_hot | startup | met |
+| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 4.99% | ff_cold | tail | met |
+| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.41% | tt, -40 C | tail | met |
+| supply current of core and bias (supply_current) | at most 4.5 mA | 4.13 mA | tt only | tune | met |
+| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 43.5 ns | ff_cold | bias | met |
+| inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | met |
+| inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | met |
+| model against extracted transistors (model_agreement) | at most 1.5% | | | model | not built, pending |
+| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | | | noise | not built, pending |
+| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.899 V | ff_cold | tune | met |
+| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.562 V | ff_hot | bands | met |
+| unsettled tune and bands points (tune_settled, bands_settled, own rows) | 0 | 0 | every corner | tune, bands | met |
+
+The open items are listed in `signoff/pending`, so the verdict of this revision is SIGNOFF OPEN, not a sign-off.
+
+In band 0 the oscillating core draws the following supply current (the tail plus about 20 uA of varactor feed and bank dividers, tail bench at its 1.80 V step) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V). The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
+
+| Corner | Core current | Band 0 swing | Band 0 range |
+|---|---|---|---|
+| tt | 3.77 mA | 1.94 to 2.00 Vpp | 2.229 to 2.307 GHz |
+| ss_cold | 3.12 mA | 1.91 to 1.96 Vpp | 2.200 to 2.278 GHz |
+| ss_hot | 3.10 mA | 0.90 to 1.02 Vpp | 2.121 to 2.218 GHz |
+| ff_cold | 4.56 mA | 3.14 to 3.15 Vpp | 2.272 to 2.328 GHz |
+| ff_hot | 4.78 mA | 2.24 to 2.29 Vpp | 2.258 to 2.322 GHz |
 
 ## Pins
 
