@@ -21,11 +21,4 @@ proc print_bias {folder supply} {
     puts [format "t_start_ns = %.3f" [expr {max($power_up, $enable_up) * 1e9}]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "SIGNOFF_VDD is not set"
-        exit 2
-    }
-    print_bias $folder $env(SIGNOFF_VDD)
-}
+measure::main [info script] print_bias SIGNOFF_VDD

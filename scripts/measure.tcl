@@ -4,6 +4,24 @@ namespace eval measure {
     variable kvco_fail 999
 }
 
+# entry point of a bench script run by signoff after its deck
+proc measure::main {script command args} {
+    global argv0 env
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    set values {}
+    foreach name $args {
+        if {![info exists env($name)]} {
+            puts stderr "$name is not set"
+            exit 2
+        }
+        lappend values $env($name)
+    }
+    $command $folder {*}$values
+}
+
 # waveform files
 
 proc measure::read_columns {path count} {

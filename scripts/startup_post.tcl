@@ -10,11 +10,4 @@ proc print_startup {folder supply} {
     puts [format "t90_ns = %.3f" [expr {$delay * 1e9}]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "SIGNOFF_VDD is not set"
-        exit 2
-    }
-    print_startup $folder $env(SIGNOFF_VDD)
-}
+measure::main [info script] print_startup SIGNOFF_VDD

@@ -23,6 +23,4 @@ proc print_tail {folder} {
     puts [format "change_pct = %.3f" [expr {100.0 * $spread / $nominal}]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    print_tail [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-}
+measure::main [info script] print_tail

@@ -142,8 +142,8 @@ proc print_bands {folder} {
     puts [format "overlap_min_mhz = %.3f" [tcl::mathfunc::min {*}$overlaps]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+proc print_bench {folder} {
+    global argv
     switch -- [lindex $argv 0] {
         tune {print_tune $folder}
         bands {print_bands $folder}
@@ -153,3 +153,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
 }
+
+measure::main [info script] print_bench

@@ -305,4 +305,25 @@ test bias-missing {a bias record without the supply column fails} -body {
     print_bias $folder 1.8
 } -returnCodes error -match glob -result {*expected 6 fields*}
 
+test entry-missing-supply {a start-up script run without its supply fails} -body {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_VDD)
+    set ::env(SIGNOFF_DIR) [makeDirectory entry_missing]
+    try {
+        exec tclsh [file join $root scripts startup_post.tcl]
+    } finally {
+        array set ::env $saved
+    }
+} -returnCodes error -match glob -result {*SIGNOFF_VDD is not set*}
+
+test entry-missing-record {a tail script run on an empty folder fails} -body {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) [makeDirectory entry_empty]
+    try {
+        exec tclsh [file join $root scripts tail_post.tcl]
+    } finally {
+        array set ::env $saved
+    }
+} -returnCodes error -match glob -result {*missing waveform*}
+
 cleanupTests
