@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`). `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. `make test` installs Tcl and make from Debian's packages when they are missing.
+The project needs ngspice (45), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`). `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
 
 ## Sign-off
 
