@@ -45,7 +45,7 @@ The plan expected the pfet_01v8 varactor never to reach accumulation in the tuni
 
 The block runs with ideal drive showed the AC-coupled varactor nodes drifting by 0.2 V at a 2 ps maximum step, which was traced to integration error in that drive arrangement. In the oscillator itself the step makes no such difference: at ss_cold, band 0, vtune 0.4 V, the tune bench's deck gave 2280.251 MHz at a 2 ps maximum step and 2280.247 MHz at 0.5 ps (deck of ``signoff run signoff/vco.toml``, tune at ss_cold, rerun by hand with the step changed). The benches keep 2 ps.
 
-The band 0 switch reached 2.04 V from gate to drain at ff_hot in the first whole run. This happens while the switch is on, with its gate at vdd (1.98 V) and its plate dipping below vss by the residual swing. The review finding concerns the off state, so the bands bench now prints the off-state figure (vgd_off_max_v, row bank_switch_off_stress) and the on-state figure (vgd_on_max_v) separately. The bit-0 switch is on in even band codes, because band 0 has every switch on. Rescored from the same whole run, the off-state peak is 1.56 V at ff_hot and the on-state peak 2.04 V. The on-state value is vdd plus about 60 mV and has no row of its own.
+The band 0 switch reached 2.04 V from gate to drain at ff_hot in the first whole run. This happens while the switch is on, with its gate at vdd (1.98 V) and its plate dipping below vss by the residual swing. The review finding concerns the off state, so the bands bench now prints the off-state figure (vgd_off_max_v, row bank_switch_off_stress) and the on-state figure (vgd_on_max_v) separately. The bit-0 switch is on in even band codes, because band 0 has every switch on. Rescored from the same whole run, the off-state peak at ff_hot is 1.56 V and the on-state peak 2.04 V. Over every corner the off-state peak is 1.695 V, at ff_cold. The on-state value is vdd plus about 60 mV and has no row of its own.
 
 Benches
 -------

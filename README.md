@@ -40,7 +40,7 @@ Every figure below comes from the schematic (no layout is extracted yet), from t
 | model against extracted transistors (model_agreement) | at most 1.5% | | | model | not built, pending |
 | phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | | | noise | not built, pending |
 | varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.899 V | ff_cold | tune | met |
-| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.562 V | ff_hot | bands | met |
+| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.695 V | ff_cold | bands | met |
 | unsettled tune and bands points (tune_settled, bands_settled, own rows) | 0 | 0 | every corner | tune, bands | met |
 
 The open items are listed in `signoff/pending`, so the verdict of this revision is SIGNOFF OPEN, not a sign-off.
