@@ -41,6 +41,8 @@ The varactor was sized in block runs with ideal sinusoids on the tank nodes (scr
 2. Two pairs fed from a level-shifted copy of vtune (vtune plus the V_GS of a pfet_01v8_lvt follower, clamped near 1.3 V) keep the low-end step near 0.4 V at every corner. With 14 units of 120 um the varactor alone had 0.96 pF, which capped band 7 near 2.61 GHz.
 3. Units of 96 um and bank MIMs at 0.9 of the first size gave a worst ratio of 2.08 and at most 1.85 V on the oxide in the block runs.
 
+In small-signal block runs (scratch decks, not part of the project) each LSB cell of the bank has an on-state Q at 2.4 GHz of 41 at ss_hot to 137 at ff_cold, an on-state step of 0.126 to 0.163 pF and an off capacitance of 0.035 to 0.040 pF, differential.
+
 The plan expected the pfet_01v8 varactor never to reach accumulation in the tuning range. In the PDK's model the capacitance rises again above a gate-to-channel voltage of about -0.3 V. The whole block stays monotonic in small signal over vtune 0.4 to 1.4 V, but the mid and high-end groups alone are not. The n-well to substrate capacitance of each varactor is an estimated 16 fF wire load, because the model library has no diode for it.
 
 The block runs with ideal drive showed the AC-coupled varactor nodes drifting by 0.2 V at a 2 ps maximum step, which was traced to integration error in that drive arrangement. In the oscillator itself the step makes no such difference: at ss_cold, band 0, vtune 0.4 V, the tune bench's deck gave 2280.251 MHz at a 2 ps maximum step and 2280.247 MHz at 0.5 ps (deck of ``signoff run signoff/vco.toml``, tune at ss_cold, rerun by hand with the step changed). The benches keep 2 ps.
