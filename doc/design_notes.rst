@@ -56,7 +56,7 @@ Benches
 - ngspice's .meas does not work on a noise analysis, so the start-up bench takes the mean of inoise_spectrum from 2.0 to 2.8 GHz to size its seeded noise current.
 - The first gm bench held the tank nodes together with an ideal 1 uH inductor. Its operating point came out latched (1.1 pF and a positive conductance at tt). The bench now uses vco_ind as the DC path and subtracts the admittance of a second vco_ind alone.
 - The crossing interpolation in the measurement scripts used integer division for integer samples, which the test of rising crossings caught. It now divides in floating point.
-- The inductor bench left the model's centre tap floating, so its operating point came only from ngspice's transient fallback. The centre tap is now held at the tank common mode, which by symmetry does not change the differential impedance.
+- The inductor bench left the model's centre tap floating, so its operating point came only from ngspice's transient fallback, and the first whole run refused inductor_srf_ratio because the deck never used the corner's supply. The centre tap is now held at the tank common mode (vdd - 0.8 V), which by symmetry does not change the differential impedance. The figures were unchanged (srf_ratio 1.645, q_diff 8.03 at tt).
 
 Runs behind the review findings
 -------------------------------
