@@ -2,17 +2,33 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test deps unit signoff pending clean
+.PHONY: sim test deps layout extract unit signoff pending clean
 
-sim: deps
+sim: deps extract
 	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
 
-test: deps unit signoff pending
+test: deps extract unit signoff pending
 
 deps:
 	@command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# flat capacitance-only netlist, fingers joined back into their devices
+extract: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds cells/vco_core.spice cells/vco_gm.spice cells/vco_var.spice cells/vco_bank.spice scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/vco_core.toml
+	tclsh scripts/merge_fingers.tcl build/extracted/vco_core.spice $@
 
 unit:
 	tclsh tests/all.tcl

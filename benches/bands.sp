@@ -1,11 +1,11 @@
 bands: every band at both ends of the tuning range
 .include cells/vco.spice
-.param vt=0.9 b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 b0=0 b1=0 b2=0
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) vsup#branch
+save v(outp) v(outn) v(vdd) vsup#branch
 * band 0 switch, for its gate-drain voltage
 save v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xcell1.left) v(xdut.xcore.xbank.xcell1.right)
 foreach bit2 0 1
@@ -19,13 +19,13 @@ foreach bit2 0 1
         alterparam b2 = $bit2
         alterparam vt = $vt
         reset
-        tran 2p 80n 65n 2p
+        tran 4p 80n 65n 4p
         let vd = v(outp) - v(outn)
         let isup = vsup#branch
         let left = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.left))
         let right = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.right))
         let stress = (left + right + abs(left - right)) / 2
-        wrdata bands_{$code}_{$vt}.dat vd isup stress
+        wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd)
         echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
       end
     end

@@ -5,7 +5,7 @@ bias: supply ramp with en high, then en toggled with the supply up
 vbias vddbias 0 pwl(0 0 100n {vdd})
 vcore vddcore 0 pwl(0 0 100n {vdd})
 xbias en iref vbn istr vddbias 0 vco_bias
-xcore outp outn vtune band0 band1 band2 iref vbn istr vddcore 0 vco_core
+xcore outp outn vtune band0 band1 band2 en iref vbn istr vddcore 0 vco_core
 xind outp outn ct 0 vco_ind
 
 * divider inputs
@@ -24,11 +24,12 @@ rb2 band2 0 1k
 
 .control
 set num_threads=1
-save vbias#branch v(en) v(vddbias)
+save vbias#branch v(en) v(vddbias) v(xbias.sense)
 tran 20p 600n 0 20p
 let ibias = -vbias#branch
 let venable = v(en)
 let vsupply = v(vddbias)
-wrdata bias.dat ibias venable vsupply
+let kick = v(xbias.sense)
+wrdata bias.dat ibias venable vsupply kick
 .endc
 .end

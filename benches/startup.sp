@@ -2,7 +2,10 @@ startup: enable with the supply up, growth from tank noise
 .include cells/vco.spice
 .param sigma=1u
 
-vsup vdd 0 {vdd}
+* supply through a regulator's output resistance and the package
+vsup vsource 0 {vdd}
+rfeed vsource vfeed 1
+lfeed vfeed vdd 1n
 xdut outp outn vtune band0 band1 band2 en vdd 0 vco
 
 * divider inputs

@@ -4,7 +4,7 @@ tail: tail current over supply steps while oscillating
 * core and bias on their own sources, so the core current is the tail current
 vcore vddcore 0 pwl(0 1.62 60n 1.62 61n 1.80 120n 1.80 121n 1.98)
 vbias vddbias 0 pwl(0 1.62 60n 1.62 61n 1.80 120n 1.80 121n 1.98)
-xcore outp outn vtune band0 band1 band2 iref vbn istr vddcore 0 vco_core
+xcore outp outn vtune band0 band1 band2 en iref vbn istr vddcore 0 vco_core
 xbias en iref vbn istr vddbias 0 vco_bias
 xind outp outn ct 0 vco_ind
 

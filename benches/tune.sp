@@ -1,11 +1,11 @@
 tune: lowest and highest band at five tuning voltages
 .include cells/vco.spice
-.param vt=0.9 b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 b0=0 b1=0 b2=0
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) vsup#branch
+save v(outp) v(outn) v(vdd) vsup#branch
 * varactor gates and channels, for the oxide voltage
 save v(xdut.xcore.xvar.gate1p) v(xdut.xcore.xvar.chan1p) v(xdut.xcore.xvar.gate1n) v(xdut.xcore.xvar.chan1n) v(xdut.xcore.xvar.gate2p) v(xdut.xcore.xvar.chan2p) v(xdut.xcore.xvar.gate2n) v(xdut.xcore.xvar.chan2n) v(xdut.xcore.xvar.gate3p) v(xdut.xcore.xvar.chan3p) v(xdut.xcore.xvar.gate3n) v(xdut.xcore.xvar.chan3n) v(xdut.xcore.xvar.gate4p) v(xdut.xcore.xvar.chan4p) v(xdut.xcore.xvar.gate4n) v(xdut.xcore.xvar.chan4n) v(xdut.xcore.xvar.gate5p) v(xdut.xcore.xvar.chan5p) v(xdut.xcore.xvar.gate5n) v(xdut.xcore.xvar.chan5n) v(xdut.xcore.xvar.gate6p) v(xdut.xcore.xvar.chan6p) v(xdut.xcore.xvar.gate6n) v(xdut.xcore.xvar.chan6n) v(xdut.xcore.xvar.gate7p) v(xdut.xcore.xvar.chan7p) v(xdut.xcore.xvar.gate7n) v(xdut.xcore.xvar.chan7n)
 foreach band 0 7
@@ -21,7 +21,7 @@ foreach band 0 7
       alterparam b2 = 0
     end
     reset
-    tran 2p 80n 65n 2p
+    tran 4p 80n 65n 4p
     let vd = v(outp) - v(outn)
     let isup = vsup#branch
     let oxide = 0 * vd
@@ -29,7 +29,7 @@ foreach band 0 7
       let across = abs(v(xdut.xcore.xvar.gate{$unit}) - v(xdut.xcore.xvar.chan{$unit}))
       let oxide = (oxide + across + abs(oxide - across)) / 2
     end
-    wrdata tune_{$band}_{$vt}.dat vd isup oxide
+    wrdata tune_{$band}_{$vt}.dat vd isup oxide v(vdd)
     echo "$band $vt tune_{$band}_{$vt}.dat" >> points.txt
   end
 end

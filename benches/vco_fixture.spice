@@ -1,5 +1,8 @@
 * vco under test with its loads and pin sources
-vsup vdd 0 {vdd}
+* supply through a regulator's output resistance and the package
+vsup vsource 0 {vdd}
+rfeed vsource vfeed 1
+lfeed vfeed vdd 1n
 xdut outp outn vtune band0 band1 band2 en vdd 0 vco
 
 * divider inputs
@@ -7,10 +10,10 @@ xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 
 * loop filter and pins through real source impedances
-vtsrc vtsrc 0 {vt}
+vtsrc vtsrc 0 {vt + rail * vdd}
 rtune vtsrc vtune 10k
 ctune vtune 0 10p
-ven ensrc 0 {vdd}
+ven ensrc 0 {enable * vdd}
 ren ensrc en 1k
 vb0 b0src 0 {b0*vdd}
 rb0 b0src band0 1k

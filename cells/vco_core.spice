@@ -3,19 +3,23 @@
 .include vco_var.spice
 .include vco_bank.spice
 
-.subckt vco_core outp outn vtune band0 band1 band2 iref vbn istr vdd vss
+.subckt vco_core outp outn vtune band0 band1 band2 en iref vbn istr vdd vss
 xgm outp outn iref vbn vdd vss vco_gm
 xvar outp outn vtune istr vdd vss vco_var
-xbank outp outn band0 band1 band2 vdd vss vco_bank
+xbank outp outn band0 band1 band2 en vdd vss vco_bank
 
-* supply decoupling, mos gate on vdd
-xdec1 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdec2 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdec3 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdec4 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* estimated wire loads, tank routing until extraction
-cwirep outp vss 25f
-cwiren outn vss 25f
-cwirepn outp outn 5f
+* supply decoupling, about 20 pF of nmos gate on vdd
+* l 1 um keeps the channel's rc near 3 ps, short against the 2f ripple
+xdec1 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec2 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec3 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec4 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec5 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec6 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec7 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec8 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec9 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec10 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec11 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xdec12 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
 .ends vco_core

@@ -12,9 +12,6 @@ xmn2 outn gaten2 tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 
 * gate coupling
 xcc1 gaten1 outn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcc2 gaten2 outp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-* estimated wire load, coupling bottom plates
-cwire_cc1 outn vss 39f
-cwire_cc2 outp vss 39f
 
 * gate bias from vbn
 * keep R above 12 kohm at the low corner and R times the coupling MIM under 5 ns at the high one, because a slower gate bias can squegg

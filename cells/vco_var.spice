@@ -4,8 +4,6 @@
 * every unit is a pfet_01v8 of w 96 l 0.25 (cmax about 205 fF) between two
 * coupling mims of about 210 fF, so the oxide sees about half the tank swing.
 * the mim bottom plate faces the varactor, where its load adds to the division.
-* estimated loads per unit: 32 fF bottom plate on each inner node, 16 fF of
-* n-well on the channel, 4 fF of poly and wiring on the gate.
 
 * low-end pairs: gate at tap3 (0.3 v), channel from the shifted feed
 xc1pg outp gate1p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
@@ -13,76 +11,56 @@ xc1pc outn chan1p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm1p chan1p gate1p chan1p chan1p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr1pg tap3 gate1p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr1pc feed chan1p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw1pg gate1p vss 36f
-cw1pc chan1p vss 48f
 xc1ng outn gate1n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc1nc outp chan1n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm1n chan1n gate1n chan1n chan1n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr1ng tap3 gate1n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr1nc feed chan1n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw1ng gate1n vss 36f
-cw1nc chan1n vss 48f
 
 xc2pg outp gate2p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc2pc outn chan2p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm2p chan2p gate2p chan2p chan2p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr2pg tap3 gate2p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr2pc feed chan2p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw2pg gate2p vss 36f
-cw2pc chan2p vss 48f
 xc2ng outn gate2n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc2nc outp chan2n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm2n chan2n gate2n chan2n chan2n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr2ng tap3 gate2n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr2nc feed chan2n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw2ng gate2n vss 36f
-cw2nc chan2n vss 48f
 
-* mid pairs: gate at vss, channel at vtune
+* mid pairs: gate at vss, channel at the clamped tuning node
 xc3pg outp gate3p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc3pc outn chan3p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm3p chan3p gate3p chan3p chan3p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr3pg vss gate3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr3pc vtune chan3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw3pg gate3p vss 36f
-cw3pc chan3p vss 48f
+xr3pc tclamp chan3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc3ng outn gate3n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc3nc outp chan3n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm3n chan3n gate3n chan3n chan3n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr3ng vss gate3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr3nc vtune chan3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw3ng gate3n vss 36f
-cw3nc chan3n vss 48f
+xr3nc tclamp chan3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 xc4pg outp gate4p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc4pc outn chan4p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm4p chan4p gate4p chan4p chan4p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr4pg vss gate4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr4pc vtune chan4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw4pg gate4p vss 36f
-cw4pc chan4p vss 48f
+xr4pc tclamp chan4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc4ng outn gate4n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc4nc outp chan4n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm4n chan4n gate4n chan4n chan4n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr4ng vss gate4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr4nc vtune chan4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw4ng gate4n vss 36f
-cw4nc chan4n vss 48f
+xr4nc tclamp chan4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 xc5pg outp gate5p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc5pc outn chan5p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm5p chan5p gate5p chan5p chan5p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr5pg vss gate5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr5pc vtune chan5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw5pg gate5p vss 36f
-cw5pc chan5p vss 48f
+xr5pc tclamp chan5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc5ng outn gate5n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc5nc outp chan5n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm5n chan5n gate5n chan5n chan5n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr5ng vss gate5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xr5nc vtune chan5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw5ng gate5n vss 36f
-cw5nc chan5n vss 48f
+xr5nc tclamp chan5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 * high-end pairs: gate at tap5 (0.5 v), channel at vtune
 xc6pg outp gate6p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
@@ -90,30 +68,22 @@ xc6pc outn chan6p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm6p chan6p gate6p chan6p chan6p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr6pg tap5 gate6p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr6pc vtune chan6p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw6pg gate6p vss 36f
-cw6pc chan6p vss 48f
 xc6ng outn gate6n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc6nc outp chan6n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm6n chan6n gate6n chan6n chan6n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr6ng tap5 gate6n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr6nc vtune chan6n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw6ng gate6n vss 36f
-cw6nc chan6n vss 48f
 
 xc7pg outp gate7p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc7pc outn chan7p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm7p chan7p gate7p chan7p chan7p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr7pg tap5 gate7p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr7pc vtune chan7p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw7pg gate7p vss 36f
-cw7pc chan7p vss 48f
 xc7ng outn gate7n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc7nc outp chan7n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm7n chan7n gate7n chan7n chan7n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xr7ng tap5 gate7n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr7nc vtune chan7n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-cw7ng gate7n vss 36f
-cw7nc chan7n vss 48f
 
 * gate bias string, about 10 uA of istr through the diode and 10 uA down the taps
 xmd istr istr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -133,6 +103,13 @@ xsf vss vtune feed feed sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.
 * clamp follower on the diode gate holds the feed near 1.3 v at the top of the
 * tuning range, so the low-end oxide stays below 1.98 v at the largest swing
 xcl vss istr feed feed sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* clamped tuning node for the mid pairs, whose gates sit at vss
+* a railed vtune would put its whole value on their oxide. the clamp sits
+* above 1.4 v where the mid pairs are already flat in inversion, so only a
+* railed loop filter drives current into it.
+xrs vtune tclamp vss sky130_fd_pr__res_high_po w=0.35 l=100
+xct vss istr tclamp tclamp sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias decoupling
 xdfeed feed vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -26,16 +26,17 @@ proc read_points {folder} {
 }
 
 proc measure_point {folder file} {
-    lassign [measure::read_columns [file join $folder $file] 3] time differential supply stress
+    lassign [measure::read_columns [file join $folder $file] 4] time differential supply stress rail
     set stop [lindex $time end]
     set start [expr {$stop - 2 * $measure::window_ns * 1e-9}]
     set swing [measure::peak_to_peak $time $differential $start $stop]
     set current [expr {-[measure::average $time $supply $start $stop]}]
     set peak [measure::maximum $time $stress $start $stop]
+    set ripple [measure::peak_to_peak $time $rail $start $stop]
     if {[catch {measure::settled_frequency $time $differential} frequency]} {
-        return [list "" $swing $current $peak $frequency]
+        return [list "" $swing $current $peak $ripple $frequency]
     }
-    return [list $frequency $swing $current $peak ""]
+    return [list $frequency $swing $current $peak $ripple ""]
 }
 
 proc tune_figures {folder} {
@@ -43,14 +44,14 @@ proc tune_figures {folder} {
     set failed 0
     foreach point [read_points $folder] {
         lassign $point band tune file
-        lassign [measure_point $folder $file] frequency swing current peak problem
+        lassign [measure_point $folder $file] frequency swing current peak ripple problem
         if {$problem ne ""} {
             incr failed
             puts [format "point band %d vtune %.2f V failed: %s" $band $tune $problem]
         } else {
             puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}]]
         }
-        dict lappend results $band [list $tune $frequency $swing $current $peak]
+        dict lappend results $band [list $tune $frequency $swing $current $peak $ripple]
     }
     return [list $results $failed]
 }
@@ -69,13 +70,13 @@ proc band_curve {points} {
     return [list $tunes $frequencies]
 }
 
-proc print_tune {folder} {
-    lassign [tune_figures $folder] results failed
-    set bands [lsort -integer [dict keys $results]]
+# figures common to every oscillating bench
+proc print_summary {results failed} {
     set frequencies {}
     set swings {}
     set currents {}
     set peaks {}
+    set ripples {}
     dict for {band points} $results {
         foreach point $points {
             if {[lindex $point 1] ne ""} {
@@ -84,6 +85,7 @@ proc print_tune {folder} {
             lappend swings [lindex $point 2]
             lappend currents [lindex $point 3]
             lappend peaks [lindex $point 4]
+            lappend ripples [lindex $point 5]
         }
     }
     puts "failed_points = $failed"
@@ -94,6 +96,13 @@ proc print_tune {folder} {
     puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
     puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
     puts [format "vox_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
+    puts [format "ripple_max_mv = %.3f" [expr {[tcl::mathfunc::max {*}$ripples] * 1e3}]]
+}
+
+proc print_tune {folder} {
+    lassign [tune_figures $folder] results failed
+    print_summary $results $failed
+    set bands [lsort -integer [dict keys $results]]
     foreach {name band} [list kvco_ratio_low [lindex $bands 0] kvco_ratio_high [lindex $bands end]] {
         set curve [band_curve [dict get $results $band]]
         if {$curve eq ""} {
@@ -102,6 +111,12 @@ proc print_tune {folder} {
         }
         puts [format "%s = %.4f" $name [measure::kvco_ratio {*}$curve]]
     }
+}
+
+# rail and corner-edge points have no kvco
+proc print_points {folder} {
+    lassign [tune_figures $folder] results failed
+    print_summary $results $failed
 }
 
 # adjacent bands overlap when band k at its highest frequency is above band k+1 at its lowest
@@ -147,8 +162,9 @@ proc print_bench {folder} {
     switch -- [lindex $argv 0] {
         tune {print_tune $folder}
         bands {print_bands $folder}
+        rails - edges {print_points $folder}
         default {
-            puts stderr "usage: tune_post.tcl tune|bands"
+            puts stderr "usage: tune_post.tcl tune|bands|rails|edges"
             exit 2
         }
     }

@@ -181,8 +181,9 @@ proc write_band {folder band highest lowest {stress {1.2 1.2}}} {
         lassign [sine $frequency 0.4 20e-9] time values
         set supply [lmap t $time {expr {-3.0e-3}}]
         set oxide [lmap t $time {expr {$peak * abs(sin(2 * acos(-1) * 2.4e9 * $t))}}]
+        set rail [lmap t $time {expr {1.8 + 0.02 * sin(2 * acos(-1) * 4.8e9 * $t)}}]
         set name tune_${band}_$tune.dat
-        write_columns [file join $folder $name] $time $values $supply $oxide
+        write_columns [file join $folder $name] $time $values $supply $oxide $rail
         puts $channel "$band $tune $name"
     }
     close $channel
@@ -209,8 +210,16 @@ test tune-figures {tune prints the lowest and highest frequency and the supply c
     write_band $folder 0 2.35e9 2.30e9
     write_band $folder 7 2.70e9 2.62e9
     set text [capture_output print_tune $folder]
-    list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text]
-} -result {1 1 1 1}
+    list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text] [regexp {ripple_max_mv = 40.0} $text]
+} -result {1 1 1 1 1}
+
+test rails-no-kvco {rail points print the summary and no kvco ratio} -body {
+    set folder [makeDirectory rails_points]
+    write_band $folder 0 2.35e9 2.30e9 {1.95 1.20}
+    write_band $folder 7 2.70e9 2.62e9 {1.10 1.30}
+    set text [capture_output print_points $folder]
+    list [regexp {vox_max_v = 1.95} $text] [regexp {failed_points = 0} $text] [regexp {kvco} $text]
+} -result {1 1 0}
 
 test tune-oxide {the largest oxide voltage over the points, wherever it is} -body {
     set first [makeDirectory oxide_first]
@@ -246,7 +255,7 @@ test tune-failed-point {a point that does not settle is counted and its band has
         lappend values [expr {sin($phase)}]
     }
     set flat [lmap t $time {expr {0.0}}]
-    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat
+    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat $flat
     set text [capture_output print_tune $folder]
     list [regexp {failed_points = 1} $text] [regexp {kvco_ratio_high =} $text] [regexp {kvco_ratio_low =} $text]
 } -result {1 0 1}
@@ -274,6 +283,7 @@ test bias-start {power-up with tau 10 ns and enable with tau 20 ns: t_start is 4
     set current {}
     set enable {}
     set rail {}
+    set kick {}
     for {set i 0} {$i <= 6000} {incr i} {
         set t [expr {$i * 100e-12}]
         set supply [expr {$t < 100e-9 ? 1.8 * $t / 100e-9 : 1.8}]
@@ -291,19 +301,66 @@ test bias-start {power-up with tau 10 ns and enable with tau 20 ns: t_start is 4
         lappend current $value
         lappend enable $pin
         lappend rail $supply
+        lappend kick [expr {($t > 90e-9 && $t < 110e-9) || ($t > 400e-9 && $t < 420e-9) ? 0.9 : ($t > 580e-9 ? 0.02 : 0.01)}]
     }
-    write_columns [file join $folder bias.dat] $time $current $enable $rail
+    write_columns [file join $folder bias.dat] $time $current $enable $rail $kick
     set text [capture_output print_bias $folder 1.8]
     regexp {t_power_ns = ([0-9.]+)} $text -> power
     regexp {t_start_ns = ([0-9.]+)} $text -> start
-    list [near $power [expr {10 * log(10)}] 0.2] [near $start [expr {20 * log(10)}] 0.2]
-} -result {1 1}
+    regexp {kick_gate_v = ([0-9.]+)} $text -> kick
+    list [near $power [expr {10 * log(10)}] 0.2] [near $start [expr {20 * log(10)}] 0.2] $kick
+} -result {1 1 0.0200}
+
+test bias-kick-held {a start-up gate still high before en falls is reported} -body {
+    set folder [makeDirectory bias_kick_held]
+    set time {}
+    set current {}
+    set enable {}
+    set rail {}
+    set kick {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 100e-12}]
+        set supply [expr {$t < 100e-9 ? 1.8 * $t / 100e-9 : 1.8}]
+        set pin [expr {$t < 100e-9 ? $supply : ($t < 300e-9 ? 1.8 : ($t < 300.5e-9 ? 1.8 - 1.8 * ($t - 300e-9) / 0.5e-9 : ($t < 400e-9 ? 0.0 : 1.8)))}]
+        set value [expr {$t < 90e-9 || ($t >= 300e-9 && $t < 400e-9) ? 0.0 : 0.3e-3}]
+        lappend time $t
+        lappend current $value
+        lappend enable $pin
+        lappend rail $supply
+        lappend kick [expr {$t > 250e-9 && $t < 300e-9 ? 0.7 : 0.0}]
+    }
+    write_columns [file join $folder bias.dat] $time $current $enable $rail $kick
+    regexp {kick_gate_v = ([0-9.]+)} [capture_output print_bias $folder 1.8] -> held
+    set held
+} -result {0.7000}
+
+test bias-no-start {a bias that stays near zero after enable counts as the whole record} -body {
+    set folder [makeDirectory bias_no_start]
+    set time {}
+    set current {}
+    set enable {}
+    set rail {}
+    set kick {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 100e-12}]
+        set supply [expr {$t < 100e-9 ? 1.8 * $t / 100e-9 : 1.8}]
+        set pin [expr {$t < 100e-9 ? $supply : ($t < 300e-9 ? 1.8 : ($t < 300.5e-9 ? 1.8 - 1.8 * ($t - 300e-9) / 0.5e-9 : ($t < 400e-9 ? 0.0 : 1.8)))}]
+        lappend time $t
+        lappend current [expr {$t < 90e-9 || ($t >= 300e-9 && $t < 400e-9) ? 0.0 : ($t < 300e-9 ? 0.3e-3 : 1e-12)}]
+        lappend enable $pin
+        lappend rail $supply
+        lappend kick 0.0
+    }
+    write_columns [file join $folder bias.dat] $time $current $enable $rail $kick
+    regexp {t_start_ns = ([0-9.]+)} [capture_output print_bias $folder 1.8] -> start
+    expr {$start > 190}
+} -result 1
 
 test bias-missing {a bias record without the supply column fails} -body {
     set folder [makeDirectory bias_missing]
     write_columns [file join $folder bias.dat] {0 1e-9 2e-9} {0 1 2} {0 1 2}
     print_bias $folder 1.8
-} -returnCodes error -match glob -result {*expected 6 fields*}
+} -returnCodes error -match glob -result {*expected 8 fields*}
 
 test entry-missing-supply {a start-up script run without its supply fails} -body {
     set saved [array get ::env]
