@@ -1,11 +1,11 @@
 bands: every band at both ends of the tuning range
 .include cells/vco.spice
-.param vt=0.9 rail=0 enable=1 b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) vsup#branch
+save v(outp) v(outn) v(vdd) vsup#branch @rtune[i]
 * band 0 switch, for its gate-drain voltage
 save v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xcell1.left) v(xdut.xcore.xbank.xcell1.right)
 foreach bit2 0 1
@@ -25,7 +25,8 @@ foreach bit2 0 1
         let left = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.left))
         let right = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.right))
         let stress = (left + right + abs(left - right)) / 2
-        wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd)
+        let leak = @rtune[i]
+        wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd) leak
         echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
       end
     end

@@ -2,7 +2,7 @@ off: supply current with en low, every band switch driven both ways
 .include cells/vco.spice
 .include cells/vco_bias.spice
 .include cells/vco_ind.spice
-.param vt=0.9 rail=0 enable=0 b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=0 rsource=10k b0=0 b1=0 b2=0
 .include benches/vco_fixture.spice
 
 .control

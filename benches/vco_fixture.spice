@@ -11,7 +11,7 @@ xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 
 * loop filter and pins through real source impedances
 vtsrc vtsrc 0 {vt + rail * vdd}
-rtune vtsrc vtune 10k
+rtune vtsrc vtune {rsource}
 ctune vtune 0 10p
 ven ensrc 0 {enable * vdd}
 ren ensrc en 1k

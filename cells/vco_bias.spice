@@ -18,15 +18,14 @@ xrcasp pgate pcas vss sky130_fd_pr__res_high_po w=1 l=20 $ 0.28 v at tt, covers 
 xrcasn ncas ngate vss sky130_fd_pr__res_high_po w=1 l=18 $ keeps wide device out of triode
 xcasn1 ngate ncas foot1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xcasn2 pcas ncas foot2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.2
-xnarrow foot1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ standard vt, 1x
+xnarrow foot1 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ standard vt, 1x
 xwide foot2 ngate degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.2 $ low vt, 2x
 
 * The resistor sees the threshold difference of the two flavours plus a share of overdrive.
-* A narrow standard-vt device raises the overdrive share, so iref rises about 7% from 27 to
-* 85 C and falls 10% at -40 C, following the inductor's metal loss at a lower slope.
-xrloop degen vss vss sky130_fd_pr__res_high_po w=1 l=20 $ sets iref near 100 ua at tt
+* Two fingers of lvt against one of standard vt leave the current flat over temperature.
+xrloop degen vss vss sky130_fd_pr__res_high_po w=1 l=11.1 $ sets iref near 100 ua at tt
 
-* iref, 10 fingers of 6.36 um, 6% over the loop's mirror for swing at hot, high-resistance corners
+* iref, 10 fingers of 6.36 um, 6% over the loop's mirror for swing at hot corners with high resistance
 xiref iref_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63.6 l=0.75 nf=10 ad=9.22 as=11.0 pd=2.9 ps=16.2
 xirefc iref pcas iref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=169.6 l=0.75 nf=10 ad=24.6 as=29.5 pd=2.9 ps=37.4
 

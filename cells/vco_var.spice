@@ -62,7 +62,7 @@ xm5n chan5n gate5n chan5n chan5n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13
 xr5ng vss gate5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr5nc tclamp chan5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
-* high-end pairs: gate at tap5 (0.5 v), channel at vtune
+* high-end pairs: gate at tap5 (0.56 v, high enough for a railed vtune at ff_cold), channel at vtune
 xc6pg outp gate6p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc6pc outn chan6p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm6p chan6p gate6p chan6p chan6p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
@@ -87,8 +87,8 @@ xr7nc vtune chan7n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 * gate bias string, about 10 uA of istr through the diode and 10 uA down the taps
 xmd istr istr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xra istr tap5 vss sky130_fd_pr__res_high_po w=0.35 l=15.13
-xrb tap5 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+xra istr tap5 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
+xrb tap5 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=26.27
 xrc tap3 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.23
 
 * feed current, a copy of the diode current

@@ -92,3 +92,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The model bench also compares the model with the extracted transistors at the 16 points of the bands bench, and reports the worst error over both sets.
      - model bench (pending)
+   * - R4
+     - At ff, 1.98 V, 85 C with res and cap high the tune bench gave 0.782 Vpp in band 0 at vtune 1.4 V, with 3.58 mA of supply current. The beta multiplier's current falls with the high resistor corner while the inductor's metal loss rises with it and with temperature.
+     - serious
+     - The loop's standard-vt device was narrowed, so iref rises with temperature (about 7% from 27 to 85 C), and iref and the vbn replica were widened by 6%. supply_current stays met at tt.
+     - signoff/vco_crossings.toml (crossing_swing at ff_rc_high_hot and ff_rc_high_cold); tune (swing)
+   * - R5
+     - A railed vtune overstressed the varactors: 2.29 V at ff_cold and 2.19 V at tt with vtune at 1.8 V, 2.47 V at ff_cold with vtune at 1.98 V. The mid pairs have their gates at vss and their channels on vtune.
+     - serious
+     - The mid pairs' channels are fed from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. The mid pairs are flat in inversion where the clamp acts.
+     - rails (rows varactor_oxide_rails and rails_settled, every corner)
+   * - R6
+     - With en low and band code 111 the bank's plate dividers drew 14 uA at tt.
+     - minor
+     - Each bit's input inverter is a nand with en, so a disabled core leaves every divider at vss and every switch on.
+     - off (row disabled_current, every corner; core_disabled_current in signoff/vco_core.toml)
+   * - R7
+     - The core had 0.68 pF of decoupling against a supply current that swings 2.7 to 5.8 mA at twice the oscillation frequency, and every bench fed vdd from an ideal source.
+     - minor
+     - About 20 pF of nfet_01v8 gate decoupling at L 1 um in the core. The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH.
+     - tune (row supply_ripple, every corner)

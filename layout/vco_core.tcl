@@ -480,8 +480,8 @@ proc draw_var {} {
     set string_y 174.5
     foreach {name length x left right} {
         xrc 31.23 -26.1 vss tap3
-        xrb 20.49 6.36 tap3 tap5
-        xra 15.13 30.8 tap5 istr
+        xrb 26.27 9.25 tap3 tap5
+        xra 9.36 33.7 tap5 istr
     } {
         set cell [device sky130_fd_pr__res_high_po_0p35 l $length]
         load vco_var
@@ -752,25 +752,33 @@ proc draw_divider {bit right y} {
 # lsb cell on the axis
 proc draw_cell {index centre} {
     set bottom [expr {$centre - 7.25}]
-    device sky130_fd_pr__nfet_01v8 xsw$index {w 6 nf 18 l 0.15} 0 $centre
+    # Switch metal covers three quarters of each strip from its exit end, so source and drain metal face over half the finger.
+    # Less cover cuts coupling further but adds li spreading resistance, about 0.5 ohm at this setting.
+    device sky130_fd_pr__nfet_01v8 xsw$index {w 6 nf 18 l 0.15 viadrn -75 viasrc +75} 0 $centre
     device sky130_fd_pr__cap_mim_m3_1 xcp$index {w 11.85 l 11.85} -12.5 $centre
     device sky130_fd_pr__cap_mim_m3_1 xcn$index {w 11.85 l 11.85} 12.5 $centre sideways
 
-    # switch fingers: even to left above, odd to right below
+    # switch strips: even up to left, odd down to right
     for {set i 0} {$i <= 18} {incr i} {
         set x [expr {($i - 9) * 0.48}]
-        if {$i % 2 == 0} {
-            rect m1 [expr {$x - 0.16}] [expr {$centre + 0.2}] [expr {$x + 0.16}] [expr {$centre + 2.8}]
-            rect via1 [expr {$x - 0.13}] [expr {$centre + 0.3}] [expr {$x + 0.13}] [expr {$centre + 2.7}]
-        } else {
-            rect m1 [expr {$x - 0.16}] [expr {$centre - 2.8}] [expr {$x + 0.16}] [expr {$centre - 0.2}]
-            rect via1 [expr {$x - 0.13}] [expr {$centre - 2.7}] [expr {$x + 0.13}] [expr {$centre - 0.3}]
-        }
+        set side [expr {$i % 2 == 0 ? 1 : -1}]
+        set near [expr {$centre + 1.7 * $side}]
+        set far [expr {$centre + 2.75 * $side}]
+        set exit [expr {$centre + 3.6 * $side}]
+        rect m1 [expr {$x - 0.13}] [expr {min($near, $far) - 0.03}] [expr {$x + 0.13}] [expr {max($near, $far) + 0.03}]
+        rect via1 [expr {$x - 0.13}] [expr {min($near, $far)}] [expr {$x + 0.13}] [expr {max($near, $far)}]
+        rect m2 [expr {$x - 0.13}] [expr {min($near, $exit)}] [expr {$x + 0.13}] [expr {max($near, $exit)}]
     }
-    rect m2 -23.4 [expr {$centre + 0.2}] 4.6 [expr {$centre + 2.8}]
-    rect m2 -4.6 [expr {$centre - 2.8}] 23.4 [expr {$centre - 0.2}]
-    via2 -6.6 [expr {$centre + 1.5}] 0.6 2.2
-    via2 6.6 [expr {$centre - 1.5}] 0.6 2.2
+
+    # plate straps around the switch
+    foreach side {-1 1} {
+        set y [expr {$centre - 1.5 * $side}]
+        rect m2 [expr {-4.6 * $side}] [expr {$centre - 4.6 * $side}] [expr {5.4 * $side}] [expr {$centre - 3.6 * $side}]
+        rect m2 [expr {4.6 * $side}] [expr {$centre - 4.6 * $side}] [expr {5.4 * $side}] [expr {$centre - 0.2 * $side}]
+        rect m2 [expr {4.6 * $side}] [expr {$centre - 2.8 * $side}] [expr {7.0 * $side}] [expr {$centre - 0.2 * $side}]
+        via2 [expr {6.6 * $side}] $y 0.6 2.2
+        rect m2 [expr {6.2 * $side}] [expr {$centre - 2.0 * $side}] [expr {22.6 * $side}] [expr {$centre - 1.2 * $side}]
+    }
 
     # switch gate
     rect m1 -5.7 [expr {$centre + 3.16}] 4.3 [expr {$centre + 3.39}]

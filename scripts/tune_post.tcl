@@ -26,17 +26,18 @@ proc read_points {folder} {
 }
 
 proc measure_point {folder file} {
-    lassign [measure::read_columns [file join $folder $file] 4] time differential supply stress rail
+    lassign [measure::read_columns [file join $folder $file] 5] time differential supply stress rail tune_current
     set stop [lindex $time end]
     set start [expr {$stop - 2 * $measure::window_ns * 1e-9}]
     set swing [measure::peak_to_peak $time $differential $start $stop]
     set current [expr {-[measure::average $time $supply $start $stop]}]
     set peak [measure::maximum $time $stress $start $stop]
     set ripple [measure::peak_to_peak $time $rail $start $stop]
+    set leak [expr {abs([measure::average $time $tune_current $start $stop])}]
     if {[catch {measure::settled_frequency $time $differential} frequency]} {
-        return [list "" $swing $current $peak $ripple $frequency]
+        return [list "" $swing $current $peak $ripple $leak $frequency]
     }
-    return [list $frequency $swing $current $peak $ripple ""]
+    return [list $frequency $swing $current $peak $ripple $leak ""]
 }
 
 proc tune_figures {folder} {
@@ -44,14 +45,14 @@ proc tune_figures {folder} {
     set failed 0
     foreach point [read_points $folder] {
         lassign $point band tune file
-        lassign [measure_point $folder $file] frequency swing current peak ripple problem
+        lassign [measure_point $folder $file] frequency swing current peak ripple leak problem
         if {$problem ne ""} {
             incr failed
             puts [format "point band %d vtune %.2f V failed: %s" $band $tune $problem]
         } else {
             puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}]]
         }
-        dict lappend results $band [list $tune $frequency $swing $current $peak $ripple]
+        dict lappend results $band [list $tune $frequency $swing $current $peak $ripple $leak]
     }
     return [list $results $failed]
 }
@@ -77,6 +78,7 @@ proc print_summary {results failed} {
     set currents {}
     set peaks {}
     set ripples {}
+    set leaks {}
     dict for {band points} $results {
         foreach point $points {
             if {[lindex $point 1] ne ""} {
@@ -86,6 +88,7 @@ proc print_summary {results failed} {
             lappend currents [lindex $point 3]
             lappend peaks [lindex $point 4]
             lappend ripples [lindex $point 5]
+            lappend leaks [lindex $point 6]
         }
     }
     puts "failed_points = $failed"
@@ -97,6 +100,7 @@ proc print_summary {results failed} {
     puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
     puts [format "vox_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
     puts [format "ripple_max_mv = %.3f" [expr {[tcl::mathfunc::max {*}$ripples] * 1e3}]]
+    puts [format "vtune_current_max_ua = %.4f" [expr {[tcl::mathfunc::max {*}$leaks] * 1e6}]]
 }
 
 proc print_tune {folder} {

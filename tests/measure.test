@@ -182,8 +182,9 @@ proc write_band {folder band highest lowest {stress {1.2 1.2}}} {
         set supply [lmap t $time {expr {-3.0e-3}}]
         set oxide [lmap t $time {expr {$peak * abs(sin(2 * acos(-1) * 2.4e9 * $t))}}]
         set rail [lmap t $time {expr {1.8 + 0.02 * sin(2 * acos(-1) * 4.8e9 * $t)}}]
+        set leak [lmap t $time {expr {$tune > 1.0 ? -2.5e-6 : 0.0}}]
         set name tune_${band}_$tune.dat
-        write_columns [file join $folder $name] $time $values $supply $oxide $rail
+        write_columns [file join $folder $name] $time $values $supply $oxide $rail $leak
         puts $channel "$band $tune $name"
     }
     close $channel
@@ -210,8 +211,8 @@ test tune-figures {tune prints the lowest and highest frequency and the supply c
     write_band $folder 0 2.35e9 2.30e9
     write_band $folder 7 2.70e9 2.62e9
     set text [capture_output print_tune $folder]
-    list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text] [regexp {ripple_max_mv = 40.0} $text]
-} -result {1 1 1 1 1}
+    list [regexp {f_min_ghz = 2.3000} $text] [regexp {f_max_ghz = 2.7000} $text] [regexp {idd_max_ma = 3.0000} $text] [regexp {swing_min_vpp = 0.80} $text] [regexp {ripple_max_mv = 40.0} $text] [regexp {vtune_current_max_ua = 2.5000} $text]
+} -result {1 1 1 1 1 1}
 
 test rails-no-kvco {rail points print the summary and no kvco ratio} -body {
     set folder [makeDirectory rails_points]
@@ -255,7 +256,7 @@ test tune-failed-point {a point that does not settle is counted and its band has
         lappend values [expr {sin($phase)}]
     }
     set flat [lmap t $time {expr {0.0}}]
-    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat $flat
+    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat $flat $flat
     set text [capture_output print_tune $folder]
     list [regexp {failed_points = 1} $text] [regexp {kvco_ratio_high =} $text] [regexp {kvco_ratio_low =} $text]
 } -result {1 0 1}
