@@ -105,9 +105,10 @@ xsf vss vtune feed feed sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.
 xcl vss istr feed feed sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * clamped tuning node for the mid pairs, whose gates sit at vss
-* a railed vtune would put its whole value on their oxide. the clamp sits
-* above 1.4 v where the mid pairs are already flat in inversion, so only a
-* railed loop filter drives current into it.
+* a railed vtune would put its whole value on their oxide. the mid pairs are
+* flat in inversion where the clamp acts, but its knee follows the pfet and
+* nfet thresholds: near 1.45 v at ff_cold and near 1.1 v at ff_hot, where
+* vtune feeds it a few ua through xrs inside the tuning range.
 xrs vtune tclamp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xct vss istr tclamp tclamp sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

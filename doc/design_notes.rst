@@ -94,3 +94,124 @@ Unless another command is named, the figures are from the schematic in ``signoff
    * - 9
      - band 0 core current, swing and range per corner in the README; R_p in band 0 from a block run of the gm cell with an ideal stand-in capacitor: 199 ohm (tt), 209 (ss_cold), 130 (ss_hot), 346 (ff_cold), 221 (ff_hot)
      - tail and tune benches; block run (scratch deck, not part of the project)
+
+Repairs after the first landing
+-------------------------------
+
+**Swing where passives cross transistors.** At ff, 1.98 V, 85 C with res and cap high the first landing gave 0.782 Vpp in band 0 at vtune 1.4 V (``signoff sim signoff/vco_crossings.toml edges --corner ff_rc_high_hot``, schematic). The beta multiplier's current is set by res_high_po and falls at the high resistor corner, while the inductor's res_generic_m5 rises there and with temperature, so both halves of I times R_p fall together. The attempts, in order:
+
+1. A narrower standard-vt device in the loop (w 8 to 4 um, resistor l 11.1 to 20 um) made iref rise 7% from 27 to 85 C in DC runs at tt, and 6% wider iref and vbn mirrors were added. The schematic reached 0.849 Vpp at that crossing. A later fault hunt showed that the narrower device put the pmos cascode into triode at 1.62 V, so tail_supply reached 11.45% at ff_hot, and that at this crossing the loop current had not risen at all (the 6% came from the mirrors). The loop was returned to its old sizes and the 6% mirrors kept.
+2. In DC runs of the bias with the loop resistor as res_generic_nd or res_generic_po (scratch decks, not part of the project) the ratio of the current at ff, 85 C, res high to the current at tt was 0.83 to 0.89, no better than res_high_po's 0.89, so the resistor type was left.
+3. On the extracted core the swing at that crossing fell to 0.715 Vpp. Less tank wiring in the gm cell and bank (below) brought it to 0.741 Vpp (``signoff run signoff/vco_crossings.toml``, extracted core).
+
+The crossing row stays unmet and listed. Closing it needs about 8% more tail current at that corner, which at the typical corner would pass the 4.5 mA of supply_current (4.32 mA now).
+
+**Railed vtune.** With vtune at 1.98 V the mid varactor pairs, whose gates sit at vss, reached 2.47 V of oxide voltage at ff_cold (``signoff sim signoff/vco.toml rails --corner ff_cold``, schematic). Their channels now come from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. A fault hunt then showed that the rails bench's 10 kOhm source let the clamp hold vtune 60 mV below the rail and that the high-end pairs reached 1.9815 V at a true rail. The bench now drives vtune through 10 ohm, and tap5 was raised from about 0.50 to 0.56 V by the string's ratio (xra 9.36 um, xrb 26.27 um), which gave 1.957 V at ff_cold on the extracted core. The clamp's knee falls with temperature (about 1.45 V at ff_cold, 1.1 V at ff_hot), so inside the tuning range vtune feeds it up to about 4 uA at ff_hot. That figure is the row vtune_current and is listed as unmet.
+
+**Disabled current.** With en low and band code 111 the plate dividers drew 14 uA at tt. Each bit's input inverter is now a nand with en. The off bench reads 2.6 nA at tt and 0.51 uA at ff_hot on the schematic (``signoff sim signoff/vco.toml off``), where the leakage of the large lvt devices sets it.
+
+**Supply feed and decoupling.** The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. The core carries twelve nfet_01v8 capacitors of w 200 um, l 1 um (about 20 pF), whose channel time constant stays near 3 ps. With 1 nH they resonate near 1.1 GHz with a Q of about 7, away from the 4.8 GHz ripple. The ripple at the core's vdd is 2.5 to 22 mVpp over the five corners on the extracted core (tune bench, worst at ff_cold).
+
+Time step
+---------
+
+The oscillating benches use a 4 ps maximum step. The tune deck of ``signoff sim signoff/vco.toml tune --corner tt`` (schematic, this revision's circuits before the layout) was rerun by hand at 1, 2, 4 and 5 ps. Against 1 ps, 4 ps moved f_min by -0.5 MHz (-0.024%) and f_max by -0.7 MHz (-0.026%), and the KVCO ratios by -0.002 and -0.008. The run took 89 s at 4 ps against 430 s at 1 ps.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with ``signoff run signoff/vco_crossings.toml`` (extracted core, vco_bias and vco_ind as schematics). The configuration is kept and runs in CI. The edges bench runs band 0 at vtune 1.4 V and band 7 at 0.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 1.4 V
+     - Band 7 at 0.4 V
+     - Oxide max
+     - vtune current
+     - Bias start
+     - SRF ratio
+     - Tail change
+   * - ss, 1.98 V, -40 C, rc high
+     - 2.148 GHz, 1.99 Vpp
+     - 2.692 GHz, 2.67 Vpp
+     - 1.80 V
+     - 0.80 uA
+     - 48.7 ns
+     - 1.645
+     - 1.36%
+   * - ff, 1.62 V, 85 C, rc low
+     - 2.202 GHz, 2.11 Vpp
+     - 2.628 GHz, 2.56 Vpp
+     - 1.40 V
+     - 3.68 uA
+     - 38.6 ns
+     - 1.645
+     - 3.84%
+   * - ff, 1.98 V, -40 C, rc high
+     - 2.116 GHz, 1.84 Vpp
+     - 2.657 GHz, 2.46 Vpp
+     - 1.65 V
+     - 0.66 uA
+     - 49.3 ns
+     - 1.645
+     - 0.81%
+   * - ff, 1.98 V, 85 C, rc high
+     - 2.057 GHz, **0.741 Vpp**
+     - 2.622 GHz, 1.52 Vpp
+     - 1.18 V
+     - 2.74 uA
+     - 54.0 ns
+     - 1.645
+     - 1.61%
+   * - ss, 1.62 V, -40 C, rc low
+     - 2.248 GHz, 2.99 Vpp
+     - 2.685 GHz, 3.21 Vpp
+     - 1.87 V
+     - 0.37 uA
+     - 34.7 ns
+     - 1.645
+     - 6.72%
+   * - ss, 1.62 V, 85 C, rc low
+     - 2.235 GHz, 2.27 Vpp
+     - 2.671 GHz, 2.69 Vpp
+     - 1.59 V
+     - 1.88 uA
+     - 61.5 ns
+     - 1.645
+     - 4.93%
+   * - sf, 1.8 V, 27 C
+     - 2.205 GHz, 2.10 Vpp
+     - 2.714 GHz, 2.68 Vpp
+     - 1.67 V
+     - 0.68 uA
+     - 35.8 ns
+     - 1.645
+     - 2.47%
+   * - fs, 1.8 V, 27 C
+     - 2.142 GHz, 1.74 Vpp
+     - 2.622 GHz, 2.36 Vpp
+     - 1.51 V
+     - 1.87 uA
+     - 34.5 ns
+     - 1.645
+     - 1.78%
+
+Every figure meets its crossing row but the swing at ff, 1.98 V, 85 C with res and cap high, which is listed. On the schematic before the layout, the same configuration gave f_min 2.294 GHz at ss, 1.62 V, 85 C, rc low, against 2.30 GHz, and f_max 2.672 GHz at ff, 1.98 V, 85 C, rc high. The vtune current is printed but has no crossing row.
+
+Layout
+------
+
+layout/vco_core.tcl draws the core in Magic from the PDK's device generators, block by block: gm cell and tail (110 x 60 um), varactors (140 x 215 um), bank (230 x 110 um) and decoupling (116 x 56 um), stacked about the tank axis with the gm cell next to the inductor ports. Each block carries its part of the met5 tank bus, so the bus is continuous once the blocks are stacked. ``make layout`` writes build/layout/vco_core.gds, and ``make extract`` runs ``signoff extract`` and joins Magic's single-finger devices back into their multi-finger devices (scripts/merge_fingers.tcl), which cuts 1364 devices to about 200. The joined netlist is what signoff/vco.toml and signoff/vco_crossings.toml simulate; signoff/vco_core.toml simulates Magic's netlist as it is.
+
+The varactor nets that the benches probe (gate and channel of each unit) are labelled in the top cell, because labels inside a block are lost when the layout is flattened for extraction.
+
+The first extracted core lost 3.4% of f_max against the schematic (2.631 against 2.723 GHz at tt, tune bench at 2 ps), which left the highest band 0.2 to 0.4% above 2.60 GHz at ff_cold and ff_hot. Two sources stood out in the extraction:
+
+- The bank switch's interleaved drain and source straps added 22.3 fF across each switch, in series with the MIMs when the switch is off, about 105 fF of differential capacitance in band 7. Taking the left terminals out above the device and the right ones below, with the generator's metal on three quarters of each strip, brought it to 13.7 fF. The rest is the device's own local interconnect.
+- The gm cell added 71 fF of differential tank capacitance, mostly from the pmos pair's vdd metal beside the drain metal and from gate rings around each unit. One-sided gate rows, sources taken out on the far side, and units B drawn upside down brought it to 44 fF.
+
+After both, f_max on the extracted core is 2.622 GHz at ff_cold and 2.629 GHz at ff_hot (``signoff sim signoff/vco.toml tune``). The extracted tank nets carry, per side, 52 fF to vss, 41 fF to vdd and 18.5 fF to each other, against the schematic's removed estimate of 64 fF to vss per side and 5 fF between them. The estimate of the inner nodes was high: 36 and 48 fF on each varactor gate and channel against 6.7 and 17.6 fF extracted, and 43 fF on each bank plate against about 7 fF.
+
+Observations not covered by a row: the startup bench runs band code 000 only. With the nand gating, the plates of an off bit charge after en rises through the dividers (about 240 ns for bit 2 by hand), so the frequency in upper bands settles after the amplitude.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). R4 to R7 are cases measured on the first landed schematic at crossings of the specification's ranges and with inputs at and beyond their limits. R8 to R11 come from a fault hunt on the changed plan (the repairs R4 to R7 as first built), done by a reviewer with no part in it, who read the specification, the plan and the change and ran DC operating points, DC sweeps of vtune and single bench runs. Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - About 20 pF of nfet_01v8 gate decoupling at L 1 um in the core. The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH.
      - tune (row supply_ripple, every corner)
+   * - R8
+     - The first fix of R4 narrowed the loop's standard-vt device so iref would rise with temperature. At ff_hot the tail then changed by 11.45% over 1.62 to 1.98 V (ngate rose to 1.01 V and the pmos cascode fell into triode at 1.62 V), and at ff, 85 C with res and cap high the loop current did not rise at all.
+     - serious
+     - The loop was returned to its flat-over-temperature sizes. Only the 6% wider iref and vbn mirrors stay.
+     - tail (tail_supply, every corner); signoff/vco_crossings.toml (crossing_tail_supply)
+   * - R9
+     - The clamp of the mid pairs' tuning node conducts inside the tuning range at hot corners: at ff_hot vtune draws 3.45 uA at 1.4 V and the clamped node sits 0.32 V below vtune. The plan's pin table has no DC current in vtune.
+     - serious
+     - None yet. The clamp's knee follows the thresholds (about -3 mV/K) while the oxide limit at ff_cold needs it near 1.45 V, so no threshold-referenced clamp serves both. A buffered clamp is the next attempt. The figure is a row and stands in the pending list.
+     - tune (row vtune_current, pending)
+   * - R10
+     - The rails bench fed vtune through 10 kOhm, so the clamp's current held vtune 60 mV below the rail. With vtune truly at 1.98 V the high-end pairs reached 1.9815 V at ff_cold.
+     - serious
+     - The rails bench drives vtune through 10 ohm. tap5 was raised from about 0.50 V to 0.56 V by the string's ratio, which gives 1.957 V at ff_cold.
+     - rails (varactor_oxide_rails, every corner)
+   * - R11
+     - The estimated wire loads were taken out of the core's schematics, so a schematic run of vco_core reads high (f_max 2.723 GHz against 2.631 GHz extracted at tt, in that revision).
+     - minor
+     - Kept as it is. Every configuration simulates the extracted core, and the schematic of vco_core is used only for LVS, where ideal capacitors would fail. The design notes give the extracted loads against the old estimates.
+     - every bench of signoff/vco.toml, signoff/vco_crossings.toml and signoff/vco_core.toml (extracted core)
