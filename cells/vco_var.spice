@@ -28,38 +28,38 @@ xm2n chan2n gate2n chan2n chan2n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13
 xr2ng tap3 gate2n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr2nc feed chan2n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
-* mid pairs: gate at vss, channel at the clamped tuning node
+* mid pairs: gate at tap1 (about 40 mv, enough for a railed vtune at ss_cold), channel at the clamped tuning node
 xc3pg outp gate3p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc3pc outn chan3p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm3p chan3p gate3p chan3p chan3p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr3pg vss gate3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr3pg tap1 gate3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr3pc tclamp chan3p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc3ng outn gate3n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc3nc outp chan3n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm3n chan3n gate3n chan3n chan3n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr3ng vss gate3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr3ng tap1 gate3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr3nc tclamp chan3n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 xc4pg outp gate4p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc4pc outn chan4p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm4p chan4p gate4p chan4p chan4p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr4pg vss gate4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr4pg tap1 gate4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr4pc tclamp chan4p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc4ng outn gate4n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc4nc outp chan4n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm4n chan4n gate4n chan4n chan4n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr4ng vss gate4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr4ng tap1 gate4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr4nc tclamp chan4n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 xc5pg outp gate5p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc5pc outn chan5p sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm5p chan5p gate5p chan5p chan5p sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr5pg vss gate5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr5pg tap1 gate5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr5pc tclamp chan5p vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xc5ng outn gate5n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xc5nc outp chan5n sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
 xm5n chan5n gate5n chan5n chan5n sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xr5ng vss gate5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
+xr5ng tap1 gate5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xr5nc tclamp chan5n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 
 * high-end pairs: gate at tap5 (0.56 v, high enough for a railed vtune at ff_cold), channel at vtune
@@ -89,7 +89,8 @@ xr7nc vtune chan7n vss sky130_fd_pr__res_high_po w=0.35 l=15.13
 xmd istr istr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xra istr tap5 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
 xrb tap5 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=26.27
-xrc tap3 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.23
+xrc tap3 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=27.63
+xrd tap1 vss vss sky130_fd_pr__res_high_po w=0.35 l=3.6
 
 * feed current, a copy of the diode current
 xmm mirror istr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

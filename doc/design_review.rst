@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R10
      - The rails bench fed vtune through 10 kOhm, so the clamp's current held vtune 60 mV below the rail. With vtune truly at 1.98 V the high-end pairs reached 1.9815 V at ff_cold.
      - serious
-     - The rails bench drives vtune through 10 ohm. tap5 was raised from about 0.50 V to 0.56 V by the string's ratio, which gives 1.957 V at ff_cold.
+     - The rails bench drives vtune through 10 ohm. tap5 was raised from about 0.50 V to 0.56 V by the string's ratio. The whole run then found 1.985 V at ss_cold on the mid pairs, below the clamp's knee, so their gates moved from vss to tap1, about 40 mV.
      - rails (varactor_oxide_rails, every corner)
    * - R11
      - The estimated wire loads were taken out of the core's schematics, so a schematic run of vco_core reads high (f_max 2.723 GHz against 2.631 GHz extracted at tt, in that revision).

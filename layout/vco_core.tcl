@@ -469,7 +469,7 @@ proc probes {} {
 }
 
 proc track_y {net} {
-    set order {vss tap3 tap5 istr feed vtune mirror vdd tclamp}
+    set order {vss tap3 tap5 istr feed vtune mirror vdd tclamp tap1}
     return [expr {177.0 + 1.2 * [lsearch $order $net]}]
 }
 
@@ -477,7 +477,7 @@ proc draw_var {} {
     set half 70.0
     set top 215.0
     set pitch 24.0
-    set buses {vtune -47.0 feed -48.6 tap3 -50.2 vss -51.8 tap5 -53.4 tclamp -55.0}
+    set buses {vtune -47.0 feed -48.6 tap3 -50.2 vss -51.8 tap5 -53.4 tclamp -55.0 tap1 -56.6}
 
     set varactor [device sky130_fd_pr__pfet_01v8 w 4 nf 24 l 0.25 topc 0]
     set coupling [device sky130_fd_pr__cap_mim_m3_1 w 10.12 l 10.12]
@@ -488,7 +488,7 @@ proc draw_var {} {
     for {set n 1} {$n <= 7} {incr n} {
         set y0 [expr {4.0 + ($n - 1) * $pitch}]
         set yc [expr {$y0 + 12.0}]
-        set gate_bias [expr {$n <= 2 ? "tap3" : ($n <= 5 ? "vss" : "tap5")}]
+        set gate_bias [expr {$n <= 2 ? "tap3" : ($n <= 5 ? "tap1" : "tap5")}]
         set chan_bias [expr {$n <= 2 ? "feed" : ($n <= 5 ? "tclamp" : "vtune")}]
 
         place $varactor xm${n}p -27 $yc
@@ -586,19 +586,23 @@ proc draw_var {} {
     }
 
     # bias tracks
-    # tclamp sits above the vdd track, so it stops short of the vdd riser at x 67.5
-    foreach net {vss tap3 tap5 istr feed vtune mirror vdd tclamp} {
+    # tclamp and tap1 sit above the vdd track, so they stop short of the vdd riser at x 67.5
+    foreach net {vss tap3 tap5 istr feed vtune mirror vdd tclamp tap1} {
         set y [track_y $net]
         set left [expr {$net in {istr vtune} ? -$half : -69.0}]
-        set right [expr {$net eq "tclamp" ? 66.0 : 69.0}]
+        set right [expr {$net in {tclamp tap1} ? 66.0 : 69.0}]
         rect metal2 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
     }
     rect metal2 67.5 [track_y vdd] 68.5 $top
 
     # gate bias string
+    # the right head of xrd lies under the follower's feed stub, so it gets no
+    # stub of its own and is strapped to the tap1 head of xrc instead
     set string_y 174.5
+    set heads {}
     foreach {name length x left right} {
-        xrc 31.23 -26.1 vss tap3
+        xrd 3.6 -46.515 vss -
+        xrc 27.63 -24.3 tap1 tap3
         xrb 26.27 9.25 tap3 tap5
         xra 9.36 33.7 tap5 istr
     } {
@@ -606,10 +610,15 @@ proc draw_var {} {
         load vco_var
         place $cell $name $x $string_y 90
         set head [expr {($length - 0.16) / 2 + 1.08}]
-        foreach end [list [expr {$x - $head}] [expr {$x + $head}]] net [list $left $right] {
-            stub [expr {$end - 0.15}] [expr {$end + 0.15}] [expr {$string_y - 0.1}] $net
+        dict set heads $name [list [expr {$x - $head}] [expr {$x + $head}]]
+        foreach end [dict get $heads $name] net [list $left $right] {
+            if {$net ne "-"} {
+                stub [expr {$end - 0.15}] [expr {$end + 0.15}] [expr {$string_y - 0.1}] $net
+            }
         }
     }
+    rect metal1 [lindex [dict get $heads xrd] 1] [expr {$string_y - 0.1}] \
+        [lindex [dict get $heads xrc] 0] [expr {$string_y + 0.1}]
 
     # feed mirror, follower and clamp
     set row_y 191.0
