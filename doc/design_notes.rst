@@ -45,7 +45,7 @@ In small-signal block runs (scratch decks, not part of the project) each LSB cel
 
 The plan expected the pfet_01v8 varactor never to reach accumulation in the tuning range. In the PDK's model the capacitance rises again above a gate-to-channel voltage of about -0.3 V. The whole block stays monotonic in small signal over vtune 0.4 to 1.4 V, but the mid and high-end groups alone are not. The n-well to substrate capacitance of each varactor is an estimated 16 fF wire load, because the model library has no diode for it.
 
-The block runs with ideal drive showed the AC-coupled varactor nodes drifting by 0.2 V at a 2 ps maximum step, which was traced to integration error in that drive arrangement. In the oscillator itself the step makes no such difference: at ss_cold, band 0, vtune 0.4 V, the tune bench's deck gave 2280.251 MHz at a 2 ps maximum step and 2280.247 MHz at 0.5 ps (deck of ``signoff run signoff/vco.toml``, tune at ss_cold, rerun by hand with the step changed). The benches keep 2 ps.
+The block runs with ideal drive showed the AC-coupled varactor nodes drifting by 0.2 V at a 2 ps maximum step, which was traced to integration error in that drive arrangement. In the oscillator itself the step makes no such difference: at ss_cold, band 0, vtune 0.4 V, the tune bench's deck gave 2280.251 MHz at a 2 ps maximum step and 2280.247 MHz at 0.5 ps (deck of ``signoff run signoff/vco.toml``, tune at ss_cold, rerun by hand with the step changed). The benches kept 2 ps then and use 4 ps now (see Time step).
 
 The band 0 switch reached 2.04 V from gate to drain at ff_hot in the first whole run. This happens while the switch is on, with its gate at vdd (1.98 V) and its plate dipping below vss by the residual swing. The review finding concerns the off state, so the bands bench now prints the off-state figure (vgd_off_max_v, row bank_switch_off_stress) and the on-state figure (vgd_on_max_v) separately. The bit-0 switch is on in even band codes, because band 0 has every switch on. Rescored from the same whole run, the off-state peak at ff_hot is 1.56 V and the on-state peak 2.04 V. Over every corner the off-state peak is 1.695 V, at ff_cold. The on-state value is vdd plus about 60 mV and has no row of its own.
 
@@ -61,7 +61,7 @@ Benches
 Runs behind the review findings
 -------------------------------
 
-Unless another command is named, the figures are from the schematic in ``signoff run signoff/vco.toml`` of this revision.
+Unless another command is named, the figures are from the schematic in ``signoff run signoff/vco.toml`` of the first landing, before the layout and the repairs below.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ Repairs after the first landing
 
 1. A narrower standard-vt device in the loop (w 8 to 4 um, resistor l 11.1 to 20 um) made iref rise 7% from 27 to 85 C in DC runs at tt, and 6% wider iref and vbn mirrors were added. The schematic reached 0.849 Vpp at that crossing. A later fault hunt showed that the narrower device put the pmos cascode into triode at 1.62 V, so tail_supply reached 11.45% at ff_hot, and that at this crossing the loop current had not risen at all (the 6% came from the mirrors). The loop was returned to its old sizes and the 6% mirrors kept.
 2. In DC runs of the bias with the loop resistor as res_generic_nd or res_generic_po (scratch decks, not part of the project) the ratio of the current at ff, 85 C, res high to the current at tt was 0.83 to 0.89, no better than res_high_po's 0.89, so the resistor type was left.
-3. On the extracted core the swing at that crossing fell to 0.715 Vpp. Less tank wiring in the gm cell and bank (below) brought it to 0.741 Vpp (``signoff run signoff/vco_crossings.toml``, extracted core).
+3. On the extracted core the swing at that crossing fell to 0.715 Vpp. Less tank wiring in the gm cell and bank (below) brought it to 0.743 Vpp (``signoff run signoff/vco_crossings.toml``, extracted core).
 
 The crossing row stays unmet and listed. Closing it needs about 8% more tail current at that corner, which at the typical corner would pass the 4.5 mA of supply_current (4.32 mA now).
 
@@ -110,7 +110,7 @@ The crossing row stays unmet and listed. Closing it needs about 8% more tail cur
 
 **Disabled current.** With en low and band code 111 the plate dividers drew 14 uA at tt. Each bit's input inverter is now a nand with en. The off bench reads 2.6 nA at tt and 0.51 uA at ff_hot on the schematic (``signoff sim signoff/vco.toml off``), where the leakage of the large lvt devices sets it.
 
-**Supply feed and decoupling.** The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. The core carries twelve nfet_01v8 capacitors of w 200 um, l 1 um (about 20 pF), whose channel time constant stays near 3 ps. With 1 nH they resonate near 1.1 GHz with a Q of about 7, away from the 4.8 GHz ripple. The ripple at the core's vdd is 2.5 to 22 mVpp over the five corners on the extracted core (tune bench, worst at ff_cold).
+**Supply feed and decoupling.** The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. The core carries twelve nfet_01v8 capacitors of w 200 um, l 1 um (about 20 pF), whose channel time constant stays near 3 ps. With 1 nH they resonate near 1.1 GHz with a Q of about 7, away from the 4.8 GHz ripple. The ripple at the core's vdd is 2.5 to 22.1 mVpp over the five corners on the extracted core (tune bench, worst at ff_cold).
 
 Time step
 ---------
@@ -120,7 +120,7 @@ The oscillating benches use a 4 ps maximum step. The tune deck of ``signoff sim 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges with ``signoff run signoff/vco_crossings.toml`` (extracted core, vco_bias and vco_ind as schematics). The configuration is kept and runs in CI. The edges bench runs band 0 at vtune 1.4 V and band 7 at 0.4 V.
+Each block's shortest bench was run at the crossings of the specification's ranges with ``signoff run signoff/vco_crossings.toml`` (extracted core, vco_bias and vco_ind as schematics). The configuration is kept and runs in CI; the figures below are from the CI run of this revision in a fresh clone. The edges bench runs band 0 at vtune 1.4 V and band 7 at 0.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -134,69 +134,69 @@ Each block's shortest bench was run once at the crossings of the specification's
      - SRF ratio
      - Tail change
    * - ss, 1.98 V, -40 C, rc high
-     - 2.148 GHz, 1.99 Vpp
-     - 2.692 GHz, 2.67 Vpp
-     - 1.80 V
-     - 0.80 uA
+     - 2.149 GHz, 1.99 Vpp
+     - 2.694 GHz, 2.67 Vpp
+     - 1.75 V
+     - 0.83 uA
      - 48.7 ns
      - 1.645
-     - 1.36%
+     - 1.80%
    * - ff, 1.62 V, 85 C, rc low
-     - 2.202 GHz, 2.11 Vpp
-     - 2.628 GHz, 2.56 Vpp
-     - 1.40 V
-     - 3.68 uA
+     - 2.203 GHz, 2.11 Vpp
+     - 2.630 GHz, 2.56 Vpp
+     - 1.36 V
+     - 3.69 uA
      - 38.6 ns
      - 1.645
-     - 3.84%
+     - 3.74%
    * - ff, 1.98 V, -40 C, rc high
-     - 2.116 GHz, 1.84 Vpp
-     - 2.657 GHz, 2.46 Vpp
-     - 1.65 V
-     - 0.66 uA
-     - 49.3 ns
+     - 2.118 GHz, 1.84 Vpp
+     - 2.658 GHz, 2.46 Vpp
+     - 1.61 V
+     - 0.65 uA
+     - 48.6 ns
      - 1.645
-     - 0.81%
+     - 0.75%
    * - ff, 1.98 V, 85 C, rc high
-     - 2.057 GHz, **0.741 Vpp**
-     - 2.622 GHz, 1.52 Vpp
-     - 1.18 V
+     - 2.058 GHz, **0.743 Vpp**
+     - 2.625 GHz, 1.52 Vpp
+     - 1.14 V
      - 2.74 uA
-     - 54.0 ns
+     - 53.8 ns
      - 1.645
-     - 1.61%
+     - 1.67%
    * - ss, 1.62 V, -40 C, rc low
-     - 2.248 GHz, 2.99 Vpp
-     - 2.685 GHz, 3.21 Vpp
-     - 1.87 V
-     - 0.37 uA
-     - 34.7 ns
-     - 1.645
-     - 6.72%
-   * - ss, 1.62 V, 85 C, rc low
-     - 2.235 GHz, 2.27 Vpp
-     - 2.671 GHz, 2.69 Vpp
-     - 1.59 V
-     - 1.88 uA
-     - 61.5 ns
-     - 1.645
-     - 4.93%
-   * - sf, 1.8 V, 27 C
-     - 2.205 GHz, 2.10 Vpp
-     - 2.714 GHz, 2.68 Vpp
-     - 1.67 V
-     - 0.68 uA
+     - 2.250 GHz, 3.00 Vpp
+     - 2.686 GHz, 3.21 Vpp
+     - 1.83 V
+     - 0.40 uA
      - 35.8 ns
      - 1.645
-     - 2.47%
-   * - fs, 1.8 V, 27 C
-     - 2.142 GHz, 1.74 Vpp
-     - 2.622 GHz, 2.36 Vpp
-     - 1.51 V
-     - 1.87 uA
-     - 34.5 ns
+     - 6.82%
+   * - ss, 1.62 V, 85 C, rc low
+     - 2.236 GHz, 2.27 Vpp
+     - 2.673 GHz, 2.70 Vpp
+     - 1.55 V
+     - 1.88 uA
+     - 60.5 ns
      - 1.645
-     - 1.78%
+     - 4.88%
+   * - sf, 1.8 V, 27 C
+     - 2.206 GHz, 2.10 Vpp
+     - 2.715 GHz, 2.68 Vpp
+     - 1.63 V
+     - 0.67 uA
+     - 37.0 ns
+     - 1.645
+     - 2.51%
+   * - fs, 1.8 V, 27 C
+     - 2.143 GHz, 1.74 Vpp
+     - 2.624 GHz, 2.36 Vpp
+     - 1.47 V
+     - 1.87 uA
+     - 31.9 ns
+     - 1.645
+     - 1.86%
 
 Every figure meets its crossing row but the swing at ff, 1.98 V, 85 C with res and cap high, which is listed. On the schematic before the layout, the same configuration gave f_min 2.294 GHz at ss, 1.62 V, 85 C, rc low, against 2.30 GHz, and f_max 2.672 GHz at ff, 1.98 V, 85 C, rc high. The vtune current is printed but has no crossing row.
 
@@ -212,6 +212,6 @@ The first extracted core lost 3.4% of f_max against the schematic (2.631 against
 - The bank switch's interleaved drain and source straps added 22.3 fF across each switch, in series with the MIMs when the switch is off, about 105 fF of differential capacitance in band 7. Taking the left terminals out above the device and the right ones below, with the generator's metal on three quarters of each strip, brought it to 13.7 fF. The rest is the device's own local interconnect.
 - The gm cell added 71 fF of differential tank capacitance, mostly from the pmos pair's vdd metal beside the drain metal and from gate rings around each unit. One-sided gate rows, sources taken out on the far side, and units B drawn upside down brought it to 44 fF.
 
-After both, f_max on the extracted core is 2.622 GHz at ff_cold and 2.629 GHz at ff_hot (``signoff sim signoff/vco.toml tune``). The extracted tank nets carry, per side, 52 fF to vss, 41 fF to vdd and 18.5 fF to each other, against the schematic's removed estimate of 64 fF to vss per side and 5 fF between them. The estimate of the inner nodes was high: 36 and 48 fF on each varactor gate and channel against 6.7 and 17.6 fF extracted, and 43 fF on each bank plate against about 7 fF.
+After both, f_max on the extracted core is 2.623 GHz at ff_cold, its lowest corner (``signoff run signoff/vco.toml``). The extracted tank nets carry, per side, 52 fF to vss, 41 fF to vdd and 18.5 fF to each other, against the schematic's removed estimate of 64 fF to vss per side and 5 fF between them. The estimate of the inner nodes was high: 36 and 48 fF on each varactor gate and channel against 6.7 and 17.6 fF extracted, and 43 fF on each bank plate against about 7 fF.
 
 Observations not covered by a row: the startup bench runs band code 000 only. With the nand gating, the plates of an off bit charge after en rises through the dividers (about 240 ns for bit 2 by hand), so the frequency in upper bands settles after the amplitude.

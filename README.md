@@ -14,69 +14,80 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
                |            +--40fF--+    (divider input, in benches)
               vss
  en -> vco_bias (beta multiplier, start-up) -> iref, vbn, istr
+ en -> vco_bank drivers (dividers off while en is low)
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the run `signoff run signoff/vco.toml` of this revision at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). The worst value over the corners is given with the corner where it occurs.
+The figures below come from the CI run of this revision in a fresh clone (`make test`, which runs `signoff run` on every configuration in `signoff/`). vco_core is simulated from its extracted layout (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), with vco_bias and vco_ind as schematics. The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
 
-| Row | Limit | Worst | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.229 GHz | tt | tune | met |
-| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.734 GHz | tt | tune | met |
-| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.272 GHz | ff_cold | tune | met |
-| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.694 GHz | ff_hot | tune | met |
-| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 14.7 MHz | ff_cold | bands | met |
-| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 1.85 | ss_cold | tune | met |
-| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 1.80 | ss_cold | tune | met |
-| differential swing (swing) | at least 0.8 Vpp | 0.903 Vpp | ss_hot | tune | met |
-| 90% amplitude after enable (startup) | at most 200 ns | 148.4 ns | ss_hot | startup | met |
-| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 4.99% | ff_cold | tail | met |
-| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.41% | tt, -40 C | tail | met |
-| supply current of core and bias (supply_current) | at most 4.5 mA | 4.13 mA | tt only | tune | met |
-| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 43.5 ns | ff_cold | bias | met |
-| inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | met |
-| inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | met |
-| model against extracted transistors (model_agreement) | at most 1.5% | | | model | not built, pending |
-| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | | | noise | not built, pending |
-| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.899 V | ff_cold | tune | met |
-| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.695 V | ff_cold | bands | met |
-| unsettled tune and bands points (tune_settled, bands_settled, own rows) | 0 | 0 | every corner | tune, bands | met |
+| Row | Limit | Worst | Corner | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.177 GHz | tt | tune | extracted core | met |
+| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.670 GHz | tt | tune | extracted core | met |
+| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.212 GHz | ff_cold | tune | extracted core | met |
+| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.623 GHz | ff_cold | tune | extracted core | met |
+| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 4.1 MHz | ff_cold | bands | extracted core | met |
+| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 2.37 | ff_cold | tune | extracted core | met |
+| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 2.28 | ff_cold | tune | extracted core | met |
+| differential swing (swing) | at least 0.8 Vpp | 0.857 Vpp | ss_hot | tune | extracted core | met |
+| 90% amplitude after enable (startup) | at most 200 ns | 156.3 ns | ss_hot | startup | extracted core | met |
+| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 5.26% | ff_cold | tail | extracted core | met |
+| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.31% | tt, -40 C | tail | extracted core | met |
+| supply current of core and bias (supply_current) | at most 4.5 mA | 4.32 mA | tt only | tune | extracted core | met |
+| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 49.1 ns | ff_cold | bias | schematic bias, extracted core load | met |
+| inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | inductor model | met |
+| inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | inductor model | met |
+| model against extracted transistors (model_agreement) | at most 1.5% | | | model | | not built, pending |
+| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | | | noise | | not built, pending |
+| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.830 V | ss_cold | tune | extracted core | met |
+| the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.939 V | ff_cold | rails | extracted core | met |
+| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.714 V | ff_cold | bands | extracted core | met |
+| DC current into vtune, 0.4 to 1.4 V (vtune_current, own row) | at most 0.1 uA | 4.11 uA | ff_hot | tune | extracted core | unmet, pending |
+| supply current with en low (disabled_current, own row) | at most 1 uA | 0.51 uA | ff_hot | off | extracted core | met |
+| ripple at the core's vdd through 1 ohm and 1 nH (supply_ripple, own row) | at most 50 mVpp | 22.1 mVpp | ff_cold | tune | extracted core | met |
+| bias start-up with mismatch, 10 samples at -40, 27 and 85 C (bias_startup_mismatch, own row) | at most 200 ns | 48.0 ns | tt, -40 C | bias | schematic bias, extracted core load | met |
+| start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | schematic bias, extracted core load | met |
+| unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted core | met |
 
-The open items are listed in `signoff/pending`, so the verdict of this revision is SIGNOFF OPEN, not a sign-off.
+`signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, and its own row, the disabled supply current of the core as Magic extracts it, at most 0.0098 uA at tt, ss_hot and ff_cold; its verdict is SIGNOFF PASS. `signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Every crossing row is met but the swing at ff, 1.98 V, 85 C with res and cap high, 0.743 Vpp against 0.8 Vpp, which is listed. The design notes give the whole crossing table.
 
-In band 0 the oscillating core draws the following supply current (the tail plus about 20 uA of varactor feed and bank dividers, tail bench at its 1.80 V step) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V). The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
+The open items are listed in `signoff/pending`, so the verdict of `signoff/vco.toml` and `signoff/vco_crossings.toml` is SIGNOFF OPEN, not a sign-off.
 
-| Corner | Core current | Band 0 swing | Band 0 range |
+In band 0 the oscillating core draws the following tail current (tail bench at its 1.80 V step) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V), all on the extracted core in the same run. The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
+
+| Corner | Tail current | Band 0 swing | Band 0 range |
 |---|---|---|---|
-| tt | 3.77 mA | 1.94 to 2.00 Vpp | 2.229 to 2.307 GHz |
-| ss_cold | 3.12 mA | 1.91 to 1.96 Vpp | 2.200 to 2.278 GHz |
-| ss_hot | 3.10 mA | 0.90 to 1.02 Vpp | 2.121 to 2.218 GHz |
-| ff_cold | 4.56 mA | 3.14 to 3.15 Vpp | 2.272 to 2.328 GHz |
-| ff_hot | 4.78 mA | 2.24 to 2.29 Vpp | 2.258 to 2.322 GHz |
+| tt | 3.96 mA | 1.95 to 2.00 Vpp | 2.177 to 2.246 GHz |
+| ss_cold | 3.27 mA | 1.92 to 1.96 Vpp | 2.150 to 2.220 GHz |
+| ss_hot | 3.24 mA | 0.86 to 0.98 Vpp | 2.073 to 2.162 GHz |
+| ff_cold | 4.83 mA | 3.20 to 3.21 Vpp | 2.212 to 2.258 GHz |
+| ff_hot | 5.03 mA | 2.26 to 2.31 Vpp | 2.203 to 2.260 GHz |
+
+The CI run took 11.3 minutes on 8 cores and about 75 core-minutes in all.
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | one supply for core and bias |
-| en | input | CMOS level | high runs the bias and the core; low leaves only leakage |
-| vtune | input | 0.4 to 1.4 V | fine tuning from the loop filter, KVCO negative, no DC current |
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for core and bias, fed through up to 1 ohm and 1 nH; the core carries about 20 pF of decoupling |
+| en | input | CMOS level | high runs the bias and the core; low leaves only leakage, the bank's plate dividers included |
+| vtune | input | 0.4 to 1.4 V, 0 to vdd safe | fine tuning from the loop filter, KVCO negative; a railed vtune overstresses no varactor, but up to 4 uA flows in above about 1.1 V at hot corners (listed) |
 | band0, band1, band2 | input | CMOS level, static | band 0 (000) is the lowest frequency, band 7 (111) the highest |
 | outp, outn | output | | tank nodes, each to be loaded by about 40 fF of divider input |
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`.
+Each block is one hand-written SPICE subcircuit in `cells/`. vco_core is drawn in `layout/vco_core.tcl` and simulated from its extraction; the others are simulated from their schematics.
 
 | Block | Contents |
 |---|---|
 | vco | top level: core, bias and inductor |
 | vco_ind | lumped distributed-capacitance model of the centre-tapped inductor, never drawn |
-| vco_core | vco_gm, vco_var, vco_bank and supply decoupling; the block to be drawn |
+| vco_core | vco_gm, vco_var, vco_bank and about 20 pF of supply decoupling; drawn |
 | vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail and its reference |
-| vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string and level-shifted tuning feed |
-| vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches and drivers |
+| vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and clamped mid-pair feed |
+| vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches, drivers gated by en, and plate dividers |
 | vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current |
 
 ## Use
@@ -85,26 +96,34 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the tune bench at the typical corner, with its frequency table |
-| `make test` | everything CI runs: the measurement tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
+| `make sim` | the main job: draws and extracts the core, then runs the tune bench at the typical corner and prints its figures |
+| `make test` | everything CI runs: the layout and its extraction, the script tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
+
+`make layout` draws the core alone (build/layout/vco_core.gds) and `make extract` adds its joined capacitance-only netlist (build/extracted/). GDS and extraction are built, never committed.
 
 ## Tools
 
-The project needs ngspice (45), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`). `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
+The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`), which runs KLayout and Netgen for DRC and LVS. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
 
 ## Sign-off
 
-`signoff/vco.limits.toml` holds the locked limits of the specification and is a byte-equal copy of the locked file. `signoff/vco.toml` includes it, lists the leaf cells (vco_core, vco_bias, vco_ind) and the benches, and adds the project's own rows. The benches are plain ngspice decks in `benches/`, and Tcl scripts in `scripts/` turn their waveforms into figures. The tests of those scripts are in `tests/`.
+`signoff/vco.limits.toml` holds the locked limits of the specification and is a byte-equal copy of the locked file. `signoff/vco.toml` includes it, lists the leaf cells (vco_core, vco_bias, vco_ind), points vco_core at its layout and joined extraction, lists the benches and adds the project's own rows. `signoff/vco_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, extraction and one short row. `signoff/vco_crossings.toml` has the crossing corners and the shortest bench of each block. The benches are plain ngspice decks in `benches/`, and Tcl scripts in `scripts/` turn their waveforms into figures. The tests of those scripts are in `tests/`, with their inputs in `tests/cases/`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | inductor | .ac of vco_ind and of the pi model | l_diff_nh, q_diff, srf_ratio |
-| tune | bands 0 and 7 at vtune 0.4, 0.65, 0.9, 1.15 and 1.4 V | f_min_ghz, f_max_ghz, kvco_ratio_low, kvco_ratio_high, swing_min_vpp, idd_max_ma, vox_max_v, failed_points |
-| bands | every band at 0.4 and 1.4 V | overlap_min_mhz, failed_points |
+| tune | bands 0 and 7 at vtune 0.4, 0.65, 0.9, 1.15 and 1.4 V | f_min_ghz, f_max_ghz, kvco_ratio_low, kvco_ratio_high, swing_min_vpp, idd_max_ma, vox_max_v, ripple_max_mv, vtune_current_max_ua, failed_points |
+| bands | every band at 0.4 and 1.4 V | overlap_min_mhz, vgd_off_max_v, failed_points |
+| rails | bands 0 and 7 with vtune at 0 V and at vdd, through 10 ohm | vox_max_v, failed_points |
+| edges | band 0 at 1.4 V and band 7 at 0.4 V, for the crossings | f_min_ghz, f_max_ghz, swing_min_vpp, vox_max_v |
+| off | en low, band codes 000 and 111, transient | idd_off_ua |
 | startup | en rising with the supply up, growth from seeded tank noise | t90_ns |
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
-| bias | supply ramp with en high, then en toggled | t_start_ns |
+| bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
+| gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
+
+The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Two planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, which bias_startup catches, and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
-Documents: `doc/design_review.rst` (the review of the plan), `doc/design_notes.rst` (design failures, their causes and fixes, and the sizing runs).
+Documents: `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, and the sizing runs).
