@@ -205,7 +205,7 @@ Layout
 
 layout/vco_core.tcl draws the core in Magic from the PDK's device generators, block by block: gm cell and tail (110 x 60 um), varactors (140 x 215 um), bank (230 x 110 um) and decoupling (116 x 56 um), stacked about the tank axis with the gm cell next to the inductor ports. Each block carries its part of the met5 tank bus, so the bus is continuous once the blocks are stacked. ``make layout`` writes build/layout/vco_core.gds, and ``make extract`` runs ``signoff extract`` and joins Magic's single-finger devices back into their multi-finger devices (scripts/merge_fingers.tcl), which cuts 1364 devices to about 200. The joined netlist is what signoff/vco.toml and signoff/vco_crossings.toml simulate; signoff/vco_core.toml simulates Magic's netlist as it is.
 
-The varactor nets that the benches probe (gate and channel of each unit) are labelled in the top cell, because labels inside a block are lost when the layout is flattened for extraction.
+The varactor nets that the benches probe (gate and channel of each unit) are labelled in the top cell, because labels inside a block are lost when the layout is flattened for extraction. The extraction names inner nets xvar_gate1p where the benches probe xdut.xcore.xvar.gate1p, and a probe written for the schematic failed on it (an ngspice error in the first extracted tune run). The joining script gives such nets their hierarchical name back (xvar.gate1p), so the benches probe the schematic and the extracted core alike.
 
 The first extracted core lost 3.4% of f_max against the schematic (2.631 against 2.723 GHz at tt, tune bench at 2 ps), which left the highest band 0.2 to 0.4% above 2.60 GHz at ff_cold and ff_hot. Two sources stood out in the extraction:
 
