@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test deps layout extract unit signoff pending clean
+.PHONY: sim test deps layout extract unit model-check signoff pending clean
 
 sim: deps extract
 	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
@@ -30,8 +30,15 @@ build/extracted/vco_core_merged.spice: build/layout/vco_core.gds cells/vco_core.
 	$(SIGNOFF) extract signoff/vco_core.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/vco_core.spice $@
 
-unit:
+unit: model-check
 	tclsh tests/all.tcl
+
+# the model on its known-answer tables
+model-check:
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/vco_model_tb.vvp tests/cases/vco_fit_known.sv model/vco_model.sv model/vco_meter.sv model/vco_model_tb.sv
+	vvp -n build/model/vco_model_tb.vvp
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,99 @@
+`timescale 1ps / 1fs
+
+// self-checking bench on the known-answer tables of tests/cases/vco_fit_known.sv
+module vco_model_tb;
+  localparam real PI = 3.14159265358979;
+  localparam real L = 2.0e-9;
+
+  logic en = 1'b0;
+  logic [2:0] band = 3'b000;
+  real vtune = 0.4;
+  real vdd = 1.8;
+  real outp, outn, amplitude, frequency;
+  real outp_lossless, outn_lossless, amplitude_lossless, frequency_lossless;
+  real differential, differential_lossless;
+  int passed = 0;
+  int failed = 0;
+
+  vco_model dut (.en, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency);
+  vco_model #(.R_SERIES(0.0)) lossless (.en, .band, .vtune, .vdd, .outp(outp_lossless), .outn(outn_lossless),
+                                        .amplitude(amplitude_lossless), .frequency(frequency_lossless));
+  assign differential = outp - outn;
+  assign differential_lossless = outp_lossless - outn_lossless;
+  vco_meter meter (.signal(differential));
+  vco_meter meter_lossless (.signal(differential_lossless));
+
+  function automatic real lossy_frequency(input real capacitance, input real resistance);
+    return $sqrt(1.0 / (L * capacitance) - (resistance / L) ** 2) / (2.0 * PI);
+  endfunction
+
+  task automatic check(input string name, input real value, input real expected, input real tolerance);
+    if ($abs(value - expected) <= tolerance * $abs(expected)) begin
+      passed++;
+      $display("ok   %s: %g (expected %g)", name, value, expected);
+    end else begin
+      failed++;
+      $display("FAIL %s: %g (expected %g)", name, value, expected);
+    end
+  endtask
+
+  real measured, reference, expected_capacitance;
+  real weights [3] = '{0.1e-12, 0.2e-12, 0.4e-12};
+
+  initial begin
+    // held off
+    #(50000);
+    check("no swing while en is low", amplitude, 0.0, 0.0);
+    check("no frequency while en is low", frequency, 0.0, 0.0);
+
+    // bias delay, then growth
+    en = 1'b1;
+    #(10000);
+    check("no swing before the bias delay", amplitude, 0.0, 0.0);
+    #(190000);
+
+    // L and C give their frequency, with the series loss
+    meter.measure(20000.0, measured);
+    check("band 0 at 0.4 V, 2.5 pF and 4 ohm", measured, lossy_frequency(2.5e-12, 4.0), 2.0e-4);
+    check("amplitude where I1 R_p returns it", amplitude, 1.0, 0.01);
+
+    // R_s moves the frequency by the expected amount
+    meter_lossless.measure(20000.0, reference);
+    check("lossless tank", reference, 1.0 / (2.0 * PI * $sqrt(L * 2.5e-12)), 2.0e-4);
+    meter.measure(20000.0, measured);
+    check("shift by 4 ohm", reference - measured, lossy_frequency(2.5e-12, 0.0) - lossy_frequency(2.5e-12, 4.0), 0.02);
+
+    // every band code adds its own bits' weights
+    for (int code = 1; code < 8; code++) begin
+      band = code;
+      expected_capacitance = 2.5e-12;
+      for (int k = 0; k < 3; k++)
+        if (code[k])
+          expected_capacitance += weights[k];
+      #(100000);
+      meter.measure(20000.0, measured);
+      check($sformatf("band code %0d", code), measured, lossy_frequency(expected_capacitance, 4.0), 2.0e-4);
+    end
+
+    // tuning table interpolated, supply term
+    band = 3'b000;
+    vtune = 0.9;
+    #(100000);
+    meter.measure(20000.0, measured);
+    check("vtune 0.9 V halfway along the table", measured, lossy_frequency(2.4e-12, 4.0), 2.0e-4);
+    vdd = 2.0;
+    #(100000);
+    meter.measure(20000.0, measured);
+    check("0.2 V more supply adds 0.01 pF", measured, lossy_frequency(2.41e-12, 4.0), 2.0e-4);
+
+    // held off again
+    en = 1'b0;
+    #(1000);
+    check("swing gone after en falls", amplitude, 0.0, 0.0);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "model bench failed");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,248 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval fit {
+    variable boltzmann 1.380649e-23
+}
+
+# sine and cosine weights of one frequency, by least squares with an offset
+proc fit::fundamental {time values omega start stop} {
+    set n 0
+    foreach name {ss sc s1 cc c1 vs vc v1} {
+        set $name 0.0
+    }
+    foreach t $time v $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        set s [expr {sin($omega * $t)}]
+        set c [expr {cos($omega * $t)}]
+        set ss [expr {$ss + $s * $s}]
+        set sc [expr {$sc + $s * $c}]
+        set s1 [expr {$s1 + $s}]
+        set cc [expr {$cc + $c * $c}]
+        set c1 [expr {$c1 + $c}]
+        set vs [expr {$vs + $v * $s}]
+        set vc [expr {$vc + $v * $c}]
+        set v1 [expr {$v1 + $v}]
+        incr n
+    }
+    if {$n < 16} {
+        error "fewer than 16 samples between $start and $stop s"
+    }
+    lassign [solve3 [list $ss $sc $s1 $sc $cc $c1 $s1 $c1 $n] [list $vs $vc $v1]] a b
+    return [list $a $b]
+}
+
+# 3 by 3 linear system, row-major, by Cramer's rule
+proc fit::solve3 {m r} {
+    lassign $m a b c d e f g h i
+    set det [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    if {abs($det) < 1e-30 * (abs($a) + abs($e) + abs($i)) ** 3} {
+        error "singular fit: the window holds too little of a period"
+    }
+    lassign $r p q s
+    set x [expr {($p * ($e * $i - $f * $h) - $b * ($q * $i - $f * $s) + $c * ($q * $h - $e * $s)) / $det}]
+    set y [expr {($a * ($q * $i - $f * $s) - $p * ($d * $i - $f * $g) + $c * ($d * $s - $q * $g)) / $det}]
+    set z [expr {($a * ($e * $s - $q * $h) - $b * ($d * $s - $q * $g) + $p * ($d * $h - $e * $g)) / $det}]
+    return [list $x $y $z]
+}
+
+# admittance of a port from its voltage and current weights: {G C}
+proc fit::admittance {voltage current omega} {
+    lassign $voltage va vb
+    lassign $current ia ib
+    # a sin + b cos has the phasor b - j a
+    set vr $vb
+    set vi [expr {-$va}]
+    set ir $ib
+    set ii [expr {-$ia}]
+    set magnitude [expr {$vr * $vr + $vi * $vi}]
+    if {$magnitude == 0} {
+        error "no drive voltage"
+    }
+    set g [expr {($ir * $vr + $ii * $vi) / $magnitude}]
+    set b [expr {($ii * $vr - $ir * $vi) / $magnitude}]
+    return [list $g [expr {$b / $omega}]]
+}
+
+# one staircase record: a list of {amplitude G C common_mode}, one per step
+proc fit::staircase {path omega step_s steps periods} {
+    lassign [measure::read_columns $path 3] time voltage current common
+    set stop [lindex $time end]
+    if {$stop < $steps * $step_s * 0.999} {
+        error "$path ends at $stop s, before its last step"
+    }
+    set span [expr {$periods * 2 * acos(-1) / $omega}]
+    set levels {}
+    for {set k 1} {$k <= $steps} {incr k} {
+        set end [expr {$k * $step_s}]
+        set start [expr {$end - $span}]
+        lassign [measure::window $time $voltage $start $end] times window_v
+        lassign [measure::window $time $current $start $end] - window_i
+        set v [fundamental $times $window_v $omega $start $end]
+        set i [fundamental $times $window_i $omega $start $end]
+        lassign [admittance $v $i $omega] g c
+        set cm [measure::average $time $common $start $end]
+        lappend levels [list [expr {hypot([lindex $v 0], [lindex $v 1])}] $g $c $cm]
+    }
+    return $levels
+}
+
+# inductor: L and R_s at a low frequency, its own C and shunt loss at the fit frequency
+proc fit::inductor {low_hz z_low fit_hz z_fit} {
+    lassign $z_low real_low imag_low
+    lassign $z_fit real_fit imag_fit
+    set pi [expr {acos(-1)}]
+    set inductance [expr {$imag_low / (2 * $pi * $low_hz)}]
+    set resistance $real_low
+    if {$inductance <= 0 || $resistance <= 0} {
+        error "inductor run gives L $inductance and R $resistance"
+    }
+    set omega [expr {2 * $pi * $fit_hz}]
+    set magnitude [expr {$real_fit ** 2 + $imag_fit ** 2}]
+    set g_total [expr {$real_fit / $magnitude}]
+    set b_total [expr {-$imag_fit / $magnitude}]
+    set series [expr {$resistance ** 2 + ($omega * $inductance) ** 2}]
+    set capacitance [expr {($b_total + $omega * $inductance / $series) / $omega}]
+    set shunt [expr {$g_total - $resistance / $series}]
+    return [list $inductance $resistance $capacitance $shunt $omega]
+}
+
+# key value lines as a dict; every value must be a number
+proc fit::read_values {path names} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] < 2} {
+            error "$path: bad line: $line"
+        }
+        set key [lindex $line 0]
+        foreach value [lrange $line 1 end] {
+            if {![string is double -strict $value]} {
+                error "$path: not a number in: $line"
+            }
+        }
+        dict set values $key [lrange $line 1 end]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $values
+}
+
+# model output: point KIND BAND VTUNE HZ AMPLITUDE
+proc fit::read_model {path} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set points {}
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "$path: bad line: $line"
+        }
+        lassign $line - kind band tune hertz swing
+        if {$kind ni {compare plan} || ![string is integer -strict $band]
+            || ![string is double -strict $tune] || ![string is double -strict $hertz] || ![string is double -strict $swing]} {
+            error "$path: bad line: $line"
+        }
+        if {$hertz <= 0} {
+            error "$path: the model does not oscillate at band $band, vtune $tune V"
+        }
+        lappend points [list $kind $band $tune $hertz $swing]
+    }
+    if {$points eq ""} {
+        error "$path holds no point"
+    }
+    return $points
+}
+
+# signed error in percent of each transistor point, and the worst magnitude
+proc fit::compare {transistor model} {
+    set rows {}
+    set worst ""
+    foreach {key hertz} $transistor {
+        if {![dict exists $model $key]} {
+            error "the model has no point $key"
+        }
+        set error [expr {100.0 * ([dict get $model $key] - $hertz) / $hertz}]
+        lappend rows [list {*}$key $hertz [dict get $model $key] $error]
+        if {$worst eq "" || abs($error) > $worst} {
+            set worst [expr {abs($error)}]
+        }
+    }
+    if {$worst eq ""} {
+        error "no transistor point to compare"
+    }
+    return [list $worst $rows]
+}
+
+# rms thermal noise of the tank, where the envelope starts
+proc fit::noise_amplitude {temperature_c capacitance} {
+    variable boltzmann
+    return [expr {sqrt($boltzmann * ($temperature_c + 273.15) / $capacitance)}]
+}
+
+# the package of fitted tables, in SystemVerilog
+proc fit::package {corner scalars tunes amplitudes core bits supply} {
+    set lines [list "// generated by scripts/model_bench.tcl from the block runs at corner $corner" "package vco_fit;"]
+    foreach {name value} $scalars {
+        lappend lines [format "  localparam real %s = %.9g;" $name $value]
+    }
+    lappend lines [format "  localparam int TUNE_POINTS = %d;" [llength $tunes]]
+    lappend lines [format "  localparam int AMP_POINTS = %d;" [llength $amplitudes]]
+    lappend lines {*}[case_function tune_point {i} $tunes]
+    lappend lines {*}[case_function amp_point {j} $amplitudes]
+    set count [llength $amplitudes]
+    foreach {name column} {core_c 2 core_g 1} {
+        set values {}
+        foreach row $core {
+            foreach level $row {
+                lappend values [lindex $level $column]
+            }
+        }
+        lappend lines {*}[case_function $name {i j} $values $count]
+    }
+    foreach {name column} {bit_c 2 bit_g 1} {
+        set values {}
+        foreach row $bits {
+            foreach level $row {
+                lappend values [lindex $level $column]
+            }
+        }
+        lappend lines {*}[case_function $name {k j} $values $count]
+    }
+    foreach {name column} {supply_c 2 supply_g 1} {
+        lappend lines {*}[case_function $name {j} [lmap level $supply {lindex $level $column}]]
+    }
+    lappend lines "endpackage"
+    return [join $lines \n]\n
+}
+
+proc fit::case_function {name arguments values {count 1}} {
+    set ports [join [lmap argument $arguments {string cat "input int " $argument}] ", "]
+    set index [expr {[llength $arguments] == 1 ? [lindex $arguments 0] : "[lindex $arguments 0] * $count + [lindex $arguments 1]"}]
+    set lines [list "" "  function automatic real $name\($ports\);" "    case ($index)"]
+    set position 0
+    foreach value $values {
+        lappend lines [format "      %d: return %.9g;" $position $value]
+        incr position
+    }
+    lappend lines "      default: return 0.0;" "    endcase" "  endfunction"
+    return $lines
+}

@@ -1,0 +1,53 @@
+// known-answer tables for the model's own bench; not a fit of any run
+package vco_fit;
+  localparam real VDD_FIT = 1.8;
+  localparam real L_DIFF = 2.0e-9;
+  localparam real R_SERIES = 4.0;
+  localparam real C_INDUCTOR = 0.1e-12;
+  localparam real G_SUBSTRATE = 1.0e-3;
+  localparam real OMEGA_FIT = 1.4e10;
+  localparam real V_COMMON = 1.2;
+  localparam real T_BIAS = 20.0e-9;
+  localparam real A_NOISE = 1.0e-4;
+  localparam int TUNE_POINTS = 2;
+  localparam int AMP_POINTS = 4;
+
+  function automatic real tune_point(input int i);
+    return i == 0 ? 0.4 : 1.4;
+  endfunction
+
+  function automatic real amp_point(input int j);
+    return j == 0 ? 0.1 : 1.0 * j;
+  endfunction
+
+  // 2.4 pF at 0.4 V, 2.2 pF at 1.4 V, flat in amplitude
+  function automatic real core_c(input int i, input int j);
+    return i == 0 ? 2.4e-12 : 2.2e-12;
+  endfunction
+
+  // -10, -6, -2, +2 mS at 0.1, 1, 2, 3 V
+  function automatic real core_g(input int i, input int j);
+    return j == 0 ? -10.0e-3 : -6.0e-3 + 4.0e-3 * (j - 1);
+  endfunction
+
+  // unequal bit weights, so a swap shows
+  function automatic real bit_c(input int k, input int j);
+    case (k)
+      0: return 0.1e-12;
+      1: return 0.2e-12;
+      default: return 0.4e-12;
+    endcase
+  endfunction
+
+  function automatic real bit_g(input int k, input int j);
+    return 0.0;
+  endfunction
+
+  function automatic real supply_c(input int j);
+    return 0.05e-12;
+  endfunction
+
+  function automatic real supply_g(input int j);
+    return 0.0;
+  endfunction
+endpackage
