@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: sim test deps layout extract unit model-check signoff pending clean
 
 sim: deps extract
-	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
+	$(SIGNOFF) sim signoff/vco.toml tune --corner tt --out build/sim
+	tclsh scripts/tune_table.tcl build/sim/spec/tune/tt
 
 test: deps extract unit signoff pending
 
