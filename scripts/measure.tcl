@@ -33,9 +33,8 @@ proc measure::read_columns {path count} {
     close $channel
 
     set time {}
-    set columns {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend columns {}
+        set column($i) {}
     }
     set number 0
     foreach line [split $text \n] {
@@ -55,13 +54,17 @@ proc measure::read_columns {path count} {
         }
         lappend time [lindex $line 0]
         for {set i 0} {$i < $count} {incr i} {
-            lset columns $i [linsert [lindex $columns $i] end [lindex $line [expr {2 * $i + 1}]]]
+            lappend column($i) [lindex $line [expr {2 * $i + 1}]]
         }
     }
     if {[llength $time] < 3} {
         error "$path: too few samples ([llength $time])"
     }
-    return [list $time {*}$columns]
+    set result [list $time]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result $column($i)
+    }
+    return $result
 }
 
 # crossings and frequency
