@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test deps layout extract unit model-check signoff pending clean
+.PHONY: sim test deps layout extract unit model-check signoff pending plots clean
 
 sim: deps extract
 	$(SIGNOFF) sim signoff/vco.toml tune --corner tt --out build/sim
@@ -50,6 +50,15 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet figures from the run folders of a whole run, never in CI
+PLOT_RUNS ?= build/signoff/vco/spec
+
+plots: build/layout/vco_core.gds
+	@command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
+	@command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
+	tclsh scripts/plots.tcl $(PLOT_RUNS)
 
 clean:
 	rm -rf build

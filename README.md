@@ -96,14 +96,18 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: draws and extracts the core, then runs the tune bench at the typical corner and prints its figures |
+| `make sim` | the main job: draws and extracts the core, runs the tune bench at the typical corner into build/sim and prints its figures and a table of its points |
 | `make test` | everything CI runs: the layout and its extraction, the script tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
+
+The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
+
+`make plots` draws the datasheet figures in `doc/plots/` from the run folders of a whole run (`PLOT_RUNS`, by default build/signoff/vco/spec) and from the drawn core. It is not part of CI, and it installs gnuplot-nox when gnuplot is missing. `doc/plots/README.rst` lists the figures and their sources.
 
 `make layout` draws the core alone (build/layout/vco_core.gds) and `make extract` adds its joined capacitance-only netlist (build/extracted/). GDS and extraction are built, never committed.
 
 ## Tools
 
-The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`), which runs KLayout and Netgen for DRC and LVS. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
+The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`), which runs KLayout and Netgen for DRC and LVS. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The figures of `make plots` also need gnuplot (6.0, with its pngcairo terminal) and KLayout (0.30). The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
 
 ## Sign-off
 
