@@ -4,9 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test deps layout extract unit model-check signoff pending plots clean
 
+# the table is printed even when a row is missed, and the exit status is the bench's
 sim: deps extract
-	$(SIGNOFF) sim signoff/vco.toml tune --corner tt --out build/sim
-	tclsh scripts/tune_table.tcl build/sim/spec/tune/tt
+	$(SIGNOFF) sim signoff/vco.toml tune --corner tt --out build/sim; status=$$?; \
+	tclsh scripts/tune_table.tcl build/sim/spec/tune/tt && exit $$status
 
 test: deps extract unit signoff pending
 

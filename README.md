@@ -99,7 +99,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make sim` | the main job: draws and extracts the core, runs the tune bench at the typical corner into build/sim and prints its figures and a table of its points |
 | `make test` | everything CI runs: the layout and its extraction, the script tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
+The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status, as it does at tt while vtune_current is open. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
 
 `make plots` draws the datasheet figures in `doc/plots/` from the run folders of a whole run (`PLOT_RUNS`, by default build/signoff/vco/spec) and from the drawn core. It is not part of CI, and it installs gnuplot-nox when gnuplot is missing. `doc/plots/README.rst` lists the figures and their sources.
 
