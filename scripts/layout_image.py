@@ -1,6 +1,5 @@
 import pya
 
-# run as klayout -zz -rd gds=... -rd lyp=... -rd png=... -rd width=... -r layout_image.py
 layout = pya.Layout()
 layout.read(gds)
 top = layout.top_cell()
