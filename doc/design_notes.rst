@@ -215,3 +215,108 @@ The first extracted core lost 3.4% of f_max against the schematic (2.631 against
 After both, f_max on the extracted core is 2.623 GHz at ff_cold, its lowest corner (``signoff run signoff/vco.toml``). The extracted tank nets carry, per side, 52 fF to vss, 41 fF to vdd and 18.5 fF to each other, against the schematic's removed estimate of 64 fF to vss per side and 5 fF between them. The estimate of the inner nodes was high: 36 and 48 fF on each varactor gate and channel against 6.7 and 17.6 fF extracted, and 43 fF on each bank plate against about 7 fF.
 
 Observations not covered by a row: the startup bench runs band code 000 only. With the nand gating, the plates of an off bit charge after en rises through the dividers (about 240 ns for bit 2 by hand), so the frequency in upper bands settles after the amplitude.
+
+Phase noise
+-----------
+
+The noise bench (``signoff sim signoff/vco.toml noise``) gives an estimate of the phase noise at 1 MHz offset, in band 0 and band 7 at vtune 0.9 V, and prints the worse band. It is an estimate from .noise at the DC operating point and from the tank's Q, because ngspice has no periodic noise analysis. Two parts are computed and added in power (pn_1mhz_dbc).
+
+The tank part (pn_tank_dbc) follows Leeson, L = 10 log10((2kTF/P_s)(f0/(2Q Δf))²). An oscillating run of 45 ns gives f0 and the differential peak amplitude A over its last 10 ns, and P_s = A²/(2R_p). The measured amplitude is used rather than (4/π) I_tail R_p. At tt in band 0 the two agree within 0.7% (1.003 V measured, 1.010 V from the 3.96 mA tail current of the tail bench). The tank loss at f0 has two parts. The inductor's parallel conductance and its inductance come from an .ac of a second vco_ind with its centre tap held at AC ground. The series R-C losses of the bank, the varactors and the gm cell come from a least-squares fit of Re(Y_core) = a + bω² over the .ac points within 15% of f0, where Y_core is the tank's admittance less the inductor's. The flat term a holds the gm cell's negative conductance. R_p is the inverse of the summed conductance, and Q = R_p/(ω0 L). F is the noise current density of a differential test current across the tank, from .noise at f0, over 4kT/R_p. The gm cell does not switch at the operating point, so F is likely pessimistic.
+
+The tuning part (pn_tune_dbc) is the frequency noise of the varactor bias at 1 MHz, L = S_f/(2Δf²). Each varactor's capacitance depends on its gate minus channel voltage, so the bench sums that voltage over the units of each group (low 1 and 2, mid 3 to 5, high 6 and 7) in behavioural sources that load nothing. This covers the shifted feed, the clamped tuning node, the string taps and every gate and channel resistor, with their correlations. .noise at 1 MHz of each group sum and of the difference of each pair of sums gives the covariance matrix of the three groups, and S_f = Kᵀ C K. A direct .noise of one source weighted by the tt band 7 sensitivities gave the same -111.92 dBc/Hz (scratch run). The sensitivity K of a group, per unit and per volt, comes from oscillating runs with a current of +2 and -2 uA across each gate resistor of that group, about ±32 mV at the gate, and the frequency change over the change of the group's mean voltage in the last 10 ns. A one-sided step read 2 to 4% off the centred value for the low and mid groups at tt in band 0. The tune resistor of the bench is made noiseless, because the loop filter's noise belongs to the synthesizer's budget.
+
+The oscillating runs use an 8 ps maximum step. Against a 4 ps run, f0 reads 0.08% low and the amplitude agrees within 0.1%, and the sensitivities compare runs made at the same step. The bench takes 42 to 52 s at each corner.
+
+The figures below are from ``signoff sim signoff/vco.toml noise --corner CORNER`` on the extracted core, with vco_bias and vco_ind as schematics. Band 7 is the worse band at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0
+     - A
+     - Q
+     - F
+     - R_p
+     - Tank
+     - Tuning
+     - Band 7
+     - Band 0
+   * - tt
+     - 2.616 GHz
+     - 1.276 V
+     - 8.57
+     - 7.72
+     - 287 ohm
+     - -122.8
+     - -112.2
+     - **-111.8**
+     - -114.5
+   * - ss_cold
+     - 2.649 GHz
+     - 1.251 V
+     - 9.47
+     - 8.12
+     - 321 ohm
+     - -123.8
+     - -111.9
+     - **-111.6**
+     - -114.5
+   * - ss_hot
+     - 2.593 GHz
+     - 0.839 V
+     - 6.13
+     - 5.20
+     - 203 ohm
+     - -118.8
+     - -109.8
+     - **-109.2**
+     - -112.1
+   * - ff_cold
+     - 2.593 GHz
+     - 1.759 V
+     - 13.80
+     - 13.23
+     - 458 ohm
+     - -126.5
+     - -116.1
+     - -115.7
+     - -118.5
+   * - ff_hot
+     - 2.581 GHz
+     - 1.424 V
+     - 8.98
+     - 8.46
+     - 296 ohm
+     - -123.0
+     - -114.0
+     - -113.4
+     - -115.9
+
+Levels are in dBc/Hz at 1 MHz. The stretch row phase_noise (at most -112 dBc/Hz) is missed at tt, ss_cold and ss_hot, by up to 2.8 dB. The tuning part sets the figure at every corner and lies 9 to 11 dB above the tank part. In band 7 the gate sensitivity per unit is 14.1, 14.9 and 6.1 MHz/V at tt for the low, mid and high groups. The low and mid groups carry most of the noise.
+
+The kit's notes warn that poly resistors may be noiseless in ngspice. The bench checks this with a lone res_high_po_0p35 of l 15.13 um, the size of the varactor bias resistors. At tt it reads 16.29 nV/√Hz with 16.02 kOhm from its own transfer, the same as √(4kTR), and resistor_noise_ratio is 1.000 at every corner. In the circuit the poly resistors carry 47% of the frequency-noise power in band 7 at tt and 49% at ss_hot, by the per-device contributions of the weighted .noise above.
+
+At ss_hot in band 7 the frequency noise comes from the following sources (per-device contributions at 1 MHz, scratch run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share
+   * - xrs, the 100 um resistor from vtune to tclamp (thermal)
+     - 22%
+   * - xmm, the feed current mirror (mostly 1/f)
+     - 19%
+   * - xmd, the string's diode on istr (mostly 1/f)
+     - 11%
+   * - xmr and xrf, the tail reference and its filter
+     - 12%
+   * - xra, xrb, xrc and xrd, the bias string
+     - 15%
+   * - xpd, xpm and xcl, the feed mirror and clamp
+     - 8%
+
+In scratch runs at ss_hot (noise only, with the sensitivities held), a 5 pF MIM from tclamp to vss lowered the tuning part by 1.4 dB, and that MIM together with xmd, xmm, xpd and xpm at twice their width and length lowered it by 2.2 dB, to a total of -111.1 dBc/Hz. Further MIMs on tap1, tap3, tap5 and the feed, or gate and channel resistors ten times longer, gave no gain. Such changes break the correlation between gate and channel bias noise within a unit, or add as much resistor noise as they filter. Closing the row needs the bias of the low and mid groups, and the tclamp path, quieter than these changes make them. A tclamp MIM also puts a pole near 200 kHz into the mid groups' share of the tuning gain, which the loop design must allow for.
+
+The estimate leaves out the up-conversion of the gm cell's own low-frequency noise through its nonlinear capacitance, tail noise near 2 f0 and the cyclostationary weighting of the pair's noise.

@@ -39,7 +39,7 @@ The figures below come from the CI run of this revision in a fresh clone (`make 
 | inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | inductor model | met |
 | inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | inductor model | met |
 | model against extracted transistors (model_agreement) | at most 1.5% | | | model | | not built, pending |
-| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | | | noise | | not built, pending |
+| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | -109.2 dBc/Hz | ss_hot | noise | extracted core | unmet, stretch |
 | varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.830 V | ss_cold | tune | extracted core | met |
 | the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.939 V | ff_cold | rails | extracted core | met |
 | off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.714 V | ff_cold | bands | extracted core | met |
@@ -125,9 +125,10 @@ The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
 | bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
+| noise | bands 0 and 7 at vtune 0.9 V: .ac and .noise at the operating point, the inductor alone, and oscillating runs with each varactor group's gates offset | pn_1mhz_dbc, pn_tank_dbc, pn_tune_dbc, q_tank, noise_factor, f0_ghz, amplitude_v, rp_ohm, worst_band, resistor_noise_ratio |
 
 The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Two planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, which bias_startup catches, and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
-Documents: `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, and the sizing runs).
+Documents: `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, the sizing runs and the phase-noise estimate).
