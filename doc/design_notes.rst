@@ -225,7 +225,7 @@ The tank part (pn_tank_dbc) follows Leeson, L = 10 log10((2kTF/P_s)(f0/(2Q Δf))
 
 The tuning part (pn_tune_dbc) is the frequency noise of the varactor bias at 1 MHz, L = S_f/(2Δf²). Each varactor's capacitance depends on its gate minus channel voltage, so the bench sums that voltage over the units of each group (low 1 and 2, mid 3 to 5, high 6 and 7) in behavioural sources that load nothing. This covers the shifted feed, the clamped tuning node, the string taps and every gate and channel resistor, with their correlations. .noise at 1 MHz of each group sum and of the difference of each pair of sums gives the covariance matrix of the three groups, and S_f = Kᵀ C K. A direct .noise of one source weighted by the tt band 7 sensitivities gave the same -111.92 dBc/Hz (scratch run). The sensitivity K of a group, per unit and per volt, comes from oscillating runs with a current of +2 and -2 uA across each gate resistor of that group, about ±32 mV at the gate, and the frequency change over the change of the group's mean voltage in the last 10 ns. A one-sided step read 2 to 4% off the centred value for the low and mid groups at tt in band 0. The tune resistor of the bench is made noiseless, because the loop filter's noise belongs to the synthesizer's budget.
 
-The oscillating runs use an 8 ps maximum step. Against a 4 ps run, f0 reads 0.08% low and the amplitude agrees within 0.1%, and the sensitivities compare runs made at the same step. The bench takes 42 to 52 s at each corner.
+The oscillating runs use an 8 ps maximum step. Against a 4 ps run, f0 reads 0.08% low and the amplitude agrees within 0.1%, and the sensitivities compare runs made at the same step. The bench takes 37 to 44 s at each corner on one thread.
 
 The figures below are from ``signoff sim signoff/vco.toml noise --corner CORNER`` on the extracted core, with vco_bias and vco_ind as schematics. Band 7 is the worse band at every corner.
 
