@@ -11,11 +11,15 @@ xvar varp varn vtune istr vdd 0 vco_var
 vtsrc vtune 0 0.9
 cvarp varp 0 1p
 cvarn varn 0 1p
+* the plates have no dc path of their own
+xrvarp varp 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xrvarn varn 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
 * the tank inductor, and a second one alone to take out its admittance
 xind outp outn ct 0 vco_ind
 iac outn outp dc 0 ac 1
-xalone alonep alonen alonect 0 vco_ind
+* its centre tap is grounded for a dc path, which a differential drive leaves unchanged
+xalone alonep alonen 0 0 vco_ind
 ialone alonen alonep dc 0 ac 1
 
 .control

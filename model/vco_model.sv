@@ -52,58 +52,60 @@ module vco_model #(
     return (tune - tune_point(i)) / (tune_point(i + 1) - tune_point(i));
   endfunction
 
-  function automatic real core_value(input bit conductance, input real tune, input real swing);
+  // table kinds
+  localparam int CAPACITANCE = 0;
+  localparam int CONDUCTANCE = 1;
+  localparam int HARMONIC = 2;
+
+  function automatic real core_entry(input int kind, input int i, input int j);
+    case (kind)
+      CAPACITANCE: return core_c(i, j);
+      CONDUCTANCE: return core_g(i, j);
+      default: return core_h(i, j);
+    endcase
+  endfunction
+
+  function automatic real bit_entry(input int kind, input int k, input int j);
+    case (kind)
+      CAPACITANCE: return bit_c(k, j);
+      CONDUCTANCE: return bit_g(k, j);
+      default: return bit_h(k, j);
+    endcase
+  endfunction
+
+  function automatic real supply_entry(input int kind, input int j);
+    case (kind)
+      CAPACITANCE: return supply_c(j);
+      CONDUCTANCE: return supply_g(j);
+      default: return supply_h(j);
+    endcase
+  endfunction
+
+  // core at its bias point, bank bits on top, supply away from the fit
+  function automatic real core_value(input int kind, input real tune, input logic [2:0] code, input real swing, input real supply);
     int i, j;
-    real u, v, a, b, c, d;
+    real u, v, total;
     i = tune_segment(tune);
     j = amp_segment(swing);
     u = tune_share(tune, i);
     v = amp_share(swing, j);
-    a = conductance ? core_g(i, j) : core_c(i, j);
-    b = conductance ? core_g(i, j + 1) : core_c(i, j + 1);
-    c = conductance ? core_g(i + 1, j) : core_c(i + 1, j);
-    d = conductance ? core_g(i + 1, j + 1) : core_c(i + 1, j + 1);
-    return (1.0 - u) * ((1.0 - v) * a + v * b) + u * ((1.0 - v) * c + v * d);
-  endfunction
-
-  function automatic real bit_value(input bit conductance, input int index, input real swing);
-    int j;
-    real v;
-    j = amp_segment(swing);
-    v = amp_share(swing, j);
-    if (conductance)
-      return (1.0 - v) * bit_g(index, j) + v * bit_g(index, j + 1);
-    return (1.0 - v) * bit_c(index, j) + v * bit_c(index, j + 1);
-  endfunction
-
-  function automatic real supply_value(input bit conductance, input real swing);
-    int j;
-    real v;
-    j = amp_segment(swing);
-    v = amp_share(swing, j);
-    if (conductance)
-      return (1.0 - v) * supply_g(j) + v * supply_g(j + 1);
-    return (1.0 - v) * supply_c(j) + v * supply_c(j + 1);
-  endfunction
-
-  // tank capacitance: core at its bias point, bank bits, inductor
-  function automatic real tank_capacitance(input real tune, input logic [2:0] code, input real swing, input real supply);
-    real total;
-    total = core_value(0, tune, swing) + C_INDUCTOR + supply_value(0, swing) * (supply - VDD_FIT);
+    total = (1.0 - u) * ((1.0 - v) * core_entry(kind, i, j) + v * core_entry(kind, i, j + 1))
+          + u * ((1.0 - v) * core_entry(kind, i + 1, j) + v * core_entry(kind, i + 1, j + 1));
     for (int k = 0; k < 3; k++)
       if (code[k])
-        total += bit_value(0, k, swing);
+        total += (1.0 - v) * bit_entry(kind, k, j) + v * bit_entry(kind, k, j + 1);
+    total += ((1.0 - v) * supply_entry(kind, j) + v * supply_entry(kind, j + 1)) * (supply - VDD_FIT);
     return total;
+  endfunction
+
+  // tank capacitance, with the inductor's own
+  function automatic real tank_capacitance(input real tune, input logic [2:0] code, input real swing, input real supply);
+    return core_value(CAPACITANCE, tune, code, swing, supply) + C_INDUCTOR;
   endfunction
 
   // core conductance, negative while the pairs drive the tank
   function automatic real core_conductance(input real tune, input logic [2:0] code, input real swing, input real supply);
-    real total;
-    total = core_value(1, tune, swing) + supply_value(1, swing) * (supply - VDD_FIT);
-    for (int k = 0; k < 3; k++)
-      if (code[k])
-        total += bit_value(1, k, swing);
-    return total;
+    return core_value(CONDUCTANCE, tune, code, swing, supply);
   endfunction
 
   // omega^2 = 1/(L C) - (R_s/L)^2
@@ -111,6 +113,17 @@ module vco_model #(
     real square;
     square = 1.0 / (L_DIFF * capacitance) - (R_SERIES / L_DIFF) ** 2;
     return square > 0.0 ? $sqrt(square) : 0.0;
+  endfunction
+
+  // Groszkowski: the reactive power of the harmonic currents in the tank pulls the
+  // frequency down by sum n/(n^2-1) |I_n|^2 / (2 omega^2 C^2 A^2)
+  function automatic real oscillation_omega(input real tune, input logic [2:0] code, input real swing, input real supply);
+    real capacitance, omega;
+    capacitance = tank_capacitance(tune, code, swing, supply);
+    omega = tank_omega(capacitance);
+    if (omega <= 0.0)
+      return 0.0;
+    return omega * (1.0 - core_value(HARMONIC, tune, code, swing, supply) / (2.0 * (omega * capacitance) ** 2));
   endfunction
 
   // inductor loss seen across the tank, R_p = 1 / this
@@ -155,7 +168,7 @@ module vco_model #(
         swing = swing + growth_rate(vtune, band, swing, vdd) * swing * UPDATE;
       end
     end
-    omega = swing > 0.0 ? tank_omega(tank_capacitance(vtune, band, swing, vdd)) : 0.0;
+    omega = swing > 0.0 ? oscillation_omega(vtune, band, swing, vdd) : 0.0;
     amplitude = swing;
     frequency = omega / (2.0 * PI);
   end

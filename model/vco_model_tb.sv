@@ -80,7 +80,19 @@ module vco_model_tb;
     vtune = 0.9;
     #(100000);
     meter.measure(20000.0, measured);
-    check("vtune 0.9 V halfway along the table", measured, lossy_frequency(2.4e-12, 4.0), 2.0e-4);
+    check("vtune 0.9 V", measured, lossy_frequency(2.4e-12, 4.0), 2.0e-4);
+    vtune = 0.65;
+    #(100000);
+    meter.measure(20000.0, measured);
+    check("vtune 0.65 V halfway along the table", measured, lossy_frequency(2.45e-12, 4.0), 2.0e-4);
+
+    // harmonic currents pull the frequency down
+    vtune = 1.4;
+    #(100000);
+    meter.measure(20000.0, measured);
+    check("0.5% Groszkowski shift at 1.4 V", measured, 0.995 * lossy_frequency(2.3e-12, 4.0), 1.0e-4);
+
+    vtune = 0.9;
     vdd = 2.0;
     #(100000);
     meter.measure(20000.0, measured);

@@ -220,11 +220,13 @@ proc bench::run {folder corner vdd temperature} {
     set bits {}
     foreach bit {0 1 2} {
         lappend bits [lmap on $table(bit$bit) off $reference {
-            list [lindex $off 0] [expr {[lindex $on 1] - [lindex $off 1]}] [expr {[lindex $on 2] - [lindex $off 2]}]
+            list [lindex $off 0] [expr {[lindex $on 1] - [lindex $off 1]}] [expr {[lindex $on 2] - [lindex $off 2]}] \
+                0 [expr {[lindex $on 4] - [lindex $off 4]}]
         }]
     }
     set supply [lmap up $table(supply) base $reference {
-        list [lindex $base 0] [expr {([lindex $up 1] - [lindex $base 1]) / $supply_step}] [expr {([lindex $up 2] - [lindex $base 2]) / $supply_step}]
+        list [lindex $base 0] [expr {([lindex $up 1] - [lindex $base 1]) / $supply_step}] [expr {([lindex $up 2] - [lindex $base 2]) / $supply_step}] \
+            0 [expr {([lindex $up 4] - [lindex $base 4]) / $supply_step}]
     }]
     set common [lindex $reference 3 3]
 

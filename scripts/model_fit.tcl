@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval fit {
     variable boltzmann 1.380649e-23
+    variable harmonics 9
 }
 
 # sine and cosine weights of one frequency, by least squares with an offset
@@ -65,7 +66,18 @@ proc fit::admittance {voltage current omega} {
     return [list $g [expr {$b / $omega}]]
 }
 
-# one staircase record: a list of {amplitude G C common_mode}, one per step
+# reactive weight of the harmonic currents, sum of n/(n^2-1) |I_n|^2 / A^2
+proc fit::harmonic_weight {time values omega start stop amplitude} {
+    variable harmonics
+    set sum 0.0
+    for {set n 2} {$n <= $harmonics} {incr n} {
+        lassign [fundamental $time $values [expr {$n * $omega}] $start $stop] a b
+        set sum [expr {$sum + $n / ($n * $n - 1.0) * ($a * $a + $b * $b)}]
+    }
+    return [expr {$sum / ($amplitude * $amplitude)}]
+}
+
+# one staircase record: a list of {amplitude G C common_mode harmonic_weight}, one per step
 proc fit::staircase {path omega step_s steps periods} {
     lassign [measure::read_columns $path 3] time voltage current common
     set stop [lindex $time end]
@@ -83,7 +95,9 @@ proc fit::staircase {path omega step_s steps periods} {
         set i [fundamental $times $window_i $omega $start $end]
         lassign [admittance $v $i $omega] g c
         set cm [measure::average $time $common $start $end]
-        lappend levels [list [expr {hypot([lindex $v 0], [lindex $v 1])}] $g $c $cm]
+        set amplitude [expr {hypot([lindex $v 0], [lindex $v 1])}]
+        set weight [harmonic_weight $times $window_i $omega $start $end $amplitude]
+        lappend levels [list $amplitude $g $c $cm $weight]
     }
     return $levels
 }
@@ -209,7 +223,7 @@ proc fit::package {corner scalars tunes amplitudes core bits supply} {
     lappend lines {*}[case_function tune_point {i} $tunes]
     lappend lines {*}[case_function amp_point {j} $amplitudes]
     set count [llength $amplitudes]
-    foreach {name column} {core_c 2 core_g 1} {
+    foreach {name column} {core_c 2 core_g 1 core_h 4} {
         set values {}
         foreach row $core {
             foreach level $row {
@@ -218,7 +232,7 @@ proc fit::package {corner scalars tunes amplitudes core bits supply} {
         }
         lappend lines {*}[case_function $name {i j} $values $count]
     }
-    foreach {name column} {bit_c 2 bit_g 1} {
+    foreach {name column} {bit_c 2 bit_g 1 bit_h 4} {
         set values {}
         foreach row $bits {
             foreach level $row {
@@ -227,7 +241,7 @@ proc fit::package {corner scalars tunes amplitudes core bits supply} {
         }
         lappend lines {*}[case_function $name {k j} $values $count]
     }
-    foreach {name column} {supply_c 2 supply_g 1} {
+    foreach {name column} {supply_c 2 supply_g 1 supply_h 4} {
         lappend lines {*}[case_function $name {j} [lmap level $supply {lindex $level $column}]]
     }
     lappend lines "endpackage"

@@ -42,6 +42,13 @@ test fit-admittance-phase {a drive in cosine gives the same G and C} -body {
     list [near $g 3e-3 1e-9] [near $c 2.0e-12 1e-9]
 } -result {1 1}
 
+test fit-harmonics {a third harmonic of 1 mA on 1 V weighs 3/8 uS^2, and the fundamental nothing} -body {
+    set omega [expr {2 * $pi * 2.4e9}]
+    lassign [samples $omega 5e-9 2e-12 "expr {3e-3 * sin($omega * \$t) + 1e-3 * cos(3 * $omega * \$t)}"] time values
+    set stop [expr {10 * 2 * $pi / $omega}]
+    format %.4f [expr {[fit::harmonic_weight $time $values $omega 0 $stop 1.0] * 1e6}]
+} -result {0.3750}
+
 test fit-short-window {a window with too few samples fails} -body {
     fit::fundamental {0 1e-12 2e-12} {0 1 0} 1e10 0 2e-12
 } -returnCodes error -match glob -result {fewer than 16 samples*}
@@ -182,16 +189,18 @@ test fit-noise {kT/C at 27 C on 1 pF} -body {
 } -result {64.36}
 
 test fit-package-order {table entries are placed row by row} -body {
-    set core {{{0.1 -1e-3 1e-12 1.2} {1.0 -2e-3 2e-12 1.2}} {{0.1 -3e-3 3e-12 1.2} {1.0 -4e-3 4e-12 1.2}}}
-    set bits {{{0.1 0 5e-14} {1.0 0 6e-14}} {{0.1 0 7e-14} {1.0 0 8e-14}} {{0.1 0 9e-14} {1.0 0 1e-13}}}
-    set supply {{0.1 0 1e-14} {1.0 0 2e-14}}
+    set core {{{0.1 -1e-3 1e-12 1.2 0} {1.0 -2e-3 2e-12 1.2 0}} {{0.1 -3e-3 3e-12 1.2 0} {1.0 -4e-3 4e-12 1.2 7e-6}}}
+    set bits {{{0.1 0 5e-14 0 0} {1.0 0 6e-14 0 0}} {{0.1 0 7e-14 0 0} {1.0 0 8e-14 0 0}} {{0.1 0 9e-14 0 0} {1.0 0 1e-13 0 0}}}
+    set supply {{0.1 0 1e-14 0 0} {1.0 0 2e-14 0 0}}
     set text [fit::package tt {L_DIFF 2e-9} {0.4 1.4} {0.1 1.0} $core $bits $supply]
     set start [string first "function automatic real core_c" $text]
     set core_c [string range $text $start [string first endfunction $text $start]]
     set start [string first "function automatic real bit_c" $text]
     set bit_c [string range $text $start [string first endfunction $text $start]]
-    list [regexp {2: return 3e-12;} $core_c] [regexp {i \* 2 \+ j} $core_c] [regexp {5: return 1e-13;} $bit_c] [regexp {L_DIFF = 2e-09;} $text]
-} -result {1 1 1 1}
+    set start [string first "function automatic real core_h" $text]
+    set core_h [string range $text $start [string first endfunction $text $start]]
+    list [regexp {2: return 3e-12;} $core_c] [regexp {i \* 2 \+ j} $core_c] [regexp {5: return 1e-13;} $bit_c] [regexp {L_DIFF = 2e-09;} $text] [regexp {3: return 7e-06;} $core_h]
+} -result {1 1 1 1 1}
 
 proc write_bias {path final} {
     set channel [open $path w]

@@ -9,25 +9,30 @@ package vco_fit;
   localparam real V_COMMON = 1.2;
   localparam real T_BIAS = 20.0e-9;
   localparam real A_NOISE = 1.0e-4;
-  localparam int TUNE_POINTS = 2;
+  localparam int TUNE_POINTS = 3;
   localparam int AMP_POINTS = 4;
 
   function automatic real tune_point(input int i);
-    return i == 0 ? 0.4 : 1.4;
+    return 0.4 + 0.5 * i;
   endfunction
 
   function automatic real amp_point(input int j);
     return j == 0 ? 0.1 : 1.0 * j;
   endfunction
 
-  // 2.4 pF at 0.4 V, 2.2 pF at 1.4 V, flat in amplitude
+  // 2.4, 2.3 and 2.2 pF at 0.4, 0.9 and 1.4 V, flat in amplitude
   function automatic real core_c(input int i, input int j);
-    return i == 0 ? 2.4e-12 : 2.2e-12;
+    return 2.4e-12 - 0.1e-12 * i;
   endfunction
 
   // -10, -6, -2, +2 mS at 0.1, 1, 2, 3 V
   function automatic real core_g(input int i, input int j);
     return j == 0 ? -10.0e-3 : -6.0e-3 + 4.0e-3 * (j - 1);
+  endfunction
+
+  // harmonic weight at 1.4 V only, 1% of (omega C)^2 there, for a 0.5% shift
+  function automatic real core_h(input int i, input int j);
+    return i == 2 ? 1.128836e-5 : 0.0;
   endfunction
 
   // unequal bit weights, so a swap shows
@@ -43,11 +48,18 @@ package vco_fit;
     return 0.0;
   endfunction
 
+  function automatic real bit_h(input int k, input int j);
+    return 0.0;
+  endfunction
+
   function automatic real supply_c(input int j);
     return 0.05e-12;
   endfunction
 
   function automatic real supply_g(input int j);
+    return 0.0;
+  endfunction
+  function automatic real supply_h(input int j);
     return 0.0;
   endfunction
 endpackage
