@@ -55,6 +55,7 @@ Benches
 - Tune points run for 60 ns first. The two 5 ns windows at the end differed by 0.6 MHz, because the amplitude was still settling through the coupling and tail-filter time constants. The runs now last 80 ns and are recorded from 65 ns.
 - ngspice's .meas does not work on a noise analysis, so the start-up bench takes the mean of inoise_spectrum from 2.0 to 2.8 GHz to size its seeded noise current.
 - The first gm bench held the tank nodes together with an ideal 1 uH inductor. Its operating point came out latched (1.1 pF and a positive conductance at tt). The bench now uses vco_ind as the DC path and subtracts the admittance of a second vco_ind alone.
+- The gm bench's operating point came from ngspice's transient fallback ("singular matrix, check node varn"), because the tank-side plates of its lone vco_var and its lone vco_ind had no DC path. Each plate now has a res_high_po to ground, and the lone inductor's centre tap is grounded, which leaves its differential admittance unchanged. At tt g_gm_ms read -12.142 before and -12.149 after (``signoff sim signoff/vco.toml gm --corner tt``).
 - The crossing interpolation in the measurement scripts used integer division for integer samples, which the test of rising crossings caught. It now divides in floating point.
 - The inductor bench left the model's centre tap floating, so its operating point came only from ngspice's transient fallback, and the first whole run refused inductor_srf_ratio because the deck never used the corner's supply. The centre tap is now held at the tank common mode (vdd - 0.8 V), which by symmetry does not change the differential impedance. The figures were unchanged (srf_ratio 1.645, q_diff 8.03 at tt).
 
@@ -320,3 +321,17 @@ At ss_hot in band 7 the frequency noise comes from the following sources (per-de
 In scratch runs at ss_hot (noise only, with the sensitivities held), a 5 pF MIM from tclamp to vss lowered the tuning part by 1.4 dB, and that MIM together with xmd, xmm, xpd and xpm at twice their width and length lowered it by 2.2 dB, to a total of -111.1 dBc/Hz. Further MIMs on tap1, tap3, tap5 and the feed, or gate and channel resistors ten times longer, gave no gain. Such changes break the correlation between gate and channel bias noise within a unit, or add as much resistor noise as they filter. Closing the row needs the bias of the low and mid groups, and the tclamp path, quieter than these changes make them. A tclamp MIM also puts a pole near 200 kHz into the mid groups' share of the tuning gain, which the loop design must allow for.
 
 The estimate leaves out the up-conversion of the gm cell's own low-frequency noise through its nonlinear capacitance, tail noise near 2 f0 and the cyclostationary weighting of the pair's noise.
+
+Real-number model
+-----------------
+
+The model (``model/vco_model.sv``) takes its tables from block runs that the model bench makes at each corner, and the bench compares it with 22 transistor transients (the ten tune points and the sixteen bands points, four of them shared). The block runs are an .ac of vco_ind alone, the extracted core with vco_bias and the divider loads under a sinusoidal drive of eight amplitude steps at 2.4 GHz, and an en step of the bias. The drive is two series sources from a floating node, so the tank's common mode settles as it does across the inductor's open centre tap. The fundamental of the current gives the core's conductance and capacitance at each amplitude. The core runs cover eleven tuning voltages in band 0, each bank bit alone at 0.9 V and the supply raised by 0.1 V.
+
+The first cut of the model used omega^2 = 1/(LC) - (R_s/L)^2 with the first-harmonic C alone. It read high by up to 1.18% at ff_cold, where the tank swings 1.6 to 1.76 V and the pairs clip, against 0.14% at tt and 0.34% at ss_hot (model bench by ``signoff sim`` at those corners). The cause is the reactive power that the core's harmonic currents put into the tank, the Groszkowski shift, which a sinusoidal describing function leaves out. The block runs already hold those currents, so the fit now keeps the sum over n = 2 to 9 of n/(n^2-1) |I_n|^2 / A^2 at every step, and the model lowers omega by that sum over 2 (omega C)^2. A first version weighted the harmonics by n^2/(n^2-1) and over-corrected, to -0.57% at tt and -0.72% at ff_cold. The balance of reactive power over the harmonics gives n/(n^2-1), which leaves the worst errors at 0.20% (tt), 0.39% (ss_hot) and 0.59% (ff_cold). Both weights were scored on the same block runs and transients as the first cut, with the fit and the model rerun on their files.
+
+The bench takes about 7 minutes at a corner on one thread, of which the 22 transients take about 4.5 and the 15 staircase runs about 2.
+
+Planted fault in the varactor bias
+----------------------------------
+
+``tests/faults/high_pairs_on_tap1.patch`` puts the gates of the high-end pairs 6 and 7 on tap1 (about 40 mV) instead of tap5, in the schematic and in the drawn core alike, as a slipped comparison in the layout script would. With vtune at the upper rail those oxides see 2.17 V at tt, and the row varactor_oxide_rails catches it on the four-point rails bench (``signoff sim signoff/vco.toml rails --corner tt`` on a patched copy). The fault moves the model too. On the patched copy at tt the model's frequency at 0.9 V falls from 2.2085 to 2.1925 GHz in band 0 and from 2.6199 to 2.5968 GHz in band 7, and the model still agrees with the patched transistors within 0.23%.
