@@ -1,0 +1,199 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval sheet {
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
+}
+
+proc sheet::read_text {path} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a printed figure of a bench at a corner, from its logs
+proc sheet::figure {root bench corner name} {
+    set folder [file join $root $bench $corner]
+    set logs [glob -nocomplain -directory $folder post.log command.log run.log]
+    if {$logs eq ""} {
+        error "no log in $folder"
+    }
+    foreach log $logs {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp "^\\s*(?:\\w+\\.)?$name\\s*=\\s*(\\S+)" $line -> value] && [string is double -strict $value]} {
+                return $value
+            }
+        }
+    }
+    error "$folder prints no $name"
+}
+
+# the point lines of a tune or bands run: band vtune GHz Vpp mA
+proc sheet::points {root bench corner} {
+    set path [file join $root $bench $corner post.log]
+    set points {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^point band (\d+) vtune (\S+) V\s+(\S+) GHz\s+(\S+) Vpp\s+(\S+) mA} $line -> band tune ghz vpp ma]} {
+            lappend points [list $band $tune $ghz $vpp $ma]
+        } elseif {[string match "point band *" $line]} {
+            error "$path: unsettled or unreadable point: $line"
+        }
+    }
+    if {$points eq ""} {
+        error "$path lists no point"
+    }
+    return $points
+}
+
+proc sheet::table {title header rows} {
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set marker "   * - "
+        foreach cell $row {
+            lappend lines "$marker$cell"
+            set marker "     - "
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc sheet::band_ranges {root} {
+    variable corners
+    set rows {}
+    for {set band 0} {$band < 8} {incr band} {
+        set row [list $band]
+        foreach corner $corners {
+            set low ""
+            set high ""
+            foreach point [points $root bands $corner] {
+                lassign $point b tune ghz
+                if {$b == $band && $tune == 1.4} {
+                    set low $ghz
+                }
+                if {$b == $band && $tune == 0.4} {
+                    set high $ghz
+                }
+            }
+            if {$low eq "" || $high eq ""} {
+                error "bands at $corner lacks band $band at 0.4 or 1.4 V"
+            }
+            lappend row [format "%.3f to %.3f" $low $high]
+        }
+        lappend rows $row
+    }
+    return [table "Band ranges in GHz, vtune 1.4 to 0.4 V" [linsert $corners 0 Band] $rows]
+}
+
+proc sheet::kvco {root} {
+    variable corners
+    set rows {}
+    foreach band {0 7} {
+        set columns {}
+        foreach corner $corners {
+            set tunes {}
+            set frequencies {}
+            foreach point [points $root tune $corner] {
+                lassign $point b tune ghz
+                if {$b == $band} {
+                    lappend tunes $tune
+                    lappend frequencies [expr {$ghz * 1e3}]
+                }
+            }
+            lappend columns [measure::kvco_slopes $tunes $frequencies]
+        }
+        for {set index 0} {$index < [llength $tunes] - 1} {incr index} {
+            set row [list $band [format "%.2f to %.2f" [lindex $tunes $index] [lindex $tunes $index+1]]]
+            foreach slopes $columns {
+                lappend row [format "%.0f" [lindex $slopes $index]]
+            }
+            lappend rows $row
+        }
+    }
+    return [table "KVCO in MHz/V by tuning segment" [list Band "vtune (V)" {*}$corners] $rows]
+}
+
+proc sheet::swing {root} {
+    variable corners
+    set rows {}
+    foreach band {0 7} {
+        set row [list "swing, band $band (Vpp)"]
+        foreach corner $corners {
+            set swings {}
+            foreach point [points $root tune $corner] {
+                if {[lindex $point 0] == $band} {
+                    lappend swings [lindex $point 3]
+                }
+            }
+            lappend row [format "%.2f to %.2f" [tcl::mathfunc::min {*}$swings] [tcl::mathfunc::max {*}$swings]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# one row per printed figure: label, bench, name, format
+proc sheet::figures {root entries} {
+    variable corners
+    set rows {}
+    foreach {label bench name form} $entries {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [format $form [figure $root $bench $corner $name]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc sheet::agreement {root} {
+    set rows {}
+    foreach line [split [string trim [read_text [file join $root model tt compare.txt]]] \n] {
+        if {[llength $line] != 5} {
+            error "model/tt/compare.txt: bad line: $line"
+        }
+        lassign $line band tune transistor model error
+        set row [list $band $tune $transistor $model $error]
+        if {$row ni $rows} {
+            lappend rows $row
+        }
+    }
+    return [table "Model against transistors at tt" {Band {vtune (V)} {Transistors (GHz)} {Model (GHz)} {Error (%)}} $rows]
+}
+
+proc sheet::main {root} {
+    variable corners
+    puts ".. generated by scripts/datasheet_tables.tcl from the run folders of $root; do not edit\n"
+    puts [band_ranges $root]
+    puts [kvco $root]
+    set rows [swing $root]
+    lappend rows {*}[figures $root {
+        "supply current, worst point (mA)" tune idd_max_ma %.2f
+        "tail current at 1.80 V (mA)" tail tail_ma %.2f
+        "tail change over 1.62 to 1.98 V (%)" tail change_pct %.2f
+        "frequency pushing (MHz/V)" tail pushing_mhz_per_v %.1f
+        "start-up to 90% (ns)" startup t90_ns %.1f
+        "bias start (ns)" bias t_start_ns %.1f
+        "band settling, 111 to 000 (ns)" bandstep settle_down_ns %.0f
+        "band settling, 000 to 111 (ns)" bandstep settle_up_ns %.0f
+        "supply current, en low (uA)" off idd_off_ua %.3f
+        "DC current into vtune (uA)" tune vtune_current_max_ua %.2f
+        "ripple at vdd (mVpp)" tune ripple_max_mv %.1f
+        "phase noise at 1 MHz, estimate (dBc/Hz)" noise pn_1mhz_dbc %.1f
+        "  tank part (dBc/Hz)" noise pn_tank_dbc %.1f
+        "  tuning part (dBc/Hz)" noise pn_tune_dbc %.1f
+        "model error, worst point (%)" model error_max_pct %.2f
+    }]
+    puts [table "Figures by corner" [linsert $corners 0 Figure] $rows]
+    puts [agreement $root]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/vco/spec"}]
+    if {[catch {sheet::main $root} message]} {
+        puts stderr "datasheet tables: $message"
+        exit 1
+    }
+}
