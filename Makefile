@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test deps layout extract unit model-check signoff pending plots clean
+.PHONY: sim test deps layout extract unit model-check signoff pending plots tables clean
 
 # the table is printed even when a row is missed, and the exit status is the bench's
 sim: deps extract
@@ -60,6 +60,10 @@ plots: build/layout/vco_core.gds
 	@command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 	tclsh scripts/plots.tcl $(PLOT_RUNS)
+
+# the datasheet's tables, from the same run folders
+tables:
+	tclsh scripts/datasheet_tables.tcl $(PLOT_RUNS) doc/tables
 
 clean:
 	rm -rf build

@@ -1,0 +1,155 @@
+2.4 GHz LC VCO core
+===================
+
+The core is a complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver on SKY130. A pfet_01v8_lvt pair and an AC-coupled nfet_01v8_lvt pair on an nfet_01v8 tail drive a tank built around one centre-tapped symmetric inductor of 2.0 nH. Coarse tuning is a 3-bit bank of switched cap_mim_m3_1 units on static band pins, and fine tuning is a set of mirrored inversion-mode pfet_01v8 varactor pairs on vtune. A beta-multiplier bias with its own start-up circuit sets the tail current and the varactors' bias string. The inductor is a lumped model built with the distributed capacitance model. It is not drawn, and the synthesizer's layout supplies it across outp and outn.
+
+Every figure in this datasheet comes from the run named under Sources. vco_core is simulated from its extracted layout (capacitance only), vco_bias and vco_ind from their schematics, unless a table says otherwise.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for core and bias, fed through up to 1 ohm and 1 nH; the core carries about 20 pF of decoupling
+   * - en
+     - input
+     - CMOS
+     - high runs the bias and the core; low leaves only leakage
+   * - vtune
+     - input
+     - 0.4 to 1.4 V in lock, 0 V to vdd safe
+     - fine tuning from the loop filter; KVCO is negative
+   * - band0, band1, band2
+     - input
+     - CMOS, static
+     - band code, 000 the lowest frequency and 111 the highest
+   * - outp, outn
+     - output
+     - about 1.2 V common mode
+     - tank nodes, each loaded by about 40 fF of divider input
+   * - inductor ports
+     - passive
+     -
+     - outp and outn connect to the inductor's ends; its centre tap carries no DC current and is left open
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - load on outp and outn
+     - 40 fF each, divider input
+   * - inductor
+     - 2.0 nH differential, Q 8 at 2.4 GHz and 27 C, as vco_ind
+   * - vtune source
+     - loop filter, 10 kOhm source resistance in the benches
+   * - band and en sources
+     - CMOS levels through 1 kOhm in the benches
+
+The corners of every table are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the resistors and capacitors at their high corner with ss and their low corner with ff.
+
+Frequency plan
+--------------
+
+The eight bands cover 2.30 to 2.60 GHz at every corner, and adjacent bands overlap. Each band's range below runs from vtune 1.4 V to 0.4 V (bands bench, 80 ns transients, frequency from the last two 5 ns windows).
+
+.. include:: tables/band_ranges.rst
+
+.. figure:: plots/frequency.png
+
+   Frequency against vtune for every band at tt from the real-number model, with the transistor points as markers and the range over the five corners shaded.
+
+Tuning gain
+-----------
+
+KVCO is negative in every segment. Within band 0 and within band 7 the largest segment is at most 3 times the smallest (rows kvco_ratio_low and kvco_ratio_high).
+
+.. include:: tables/kvco.rst
+
+.. figure:: plots/kvco.png
+
+   KVCO of each tuning segment, placed at the segment's middle vtune, for bands 0 and 7 at the five corners.
+
+Swing, current, start-up and settling
+-------------------------------------
+
+.. include:: tables/corners.rst
+
+The swing is differential, peak to peak, across the tune bench's points. The supply current is the core's and the bias's together. The tail current and its change come from one oscillating run whose supply steps 1.62, 1.80 and 1.98 V. Frequency pushing is the slope of the settled frequency over the same steps, in band 0 at vtune 0.9 V. Start-up is the time from en's rising edge until the differential envelope reaches 90% of its final value, with the supply already up and growth from seeded tank noise. Band settling is the time from the band pins' edge until the frequency stays within 0.5 MHz of its final value. The supply current with en low is taken from a transient, with band codes 000 and 111.
+
+.. figure:: plots/startup.png
+
+   Differential envelope after en at the five corners, band 0, vtune 0.9 V.
+
+A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide_rails). Above about 1.1 V at hot corners the clamp of the mid varactor pairs conducts, so a few uA flow into vtune. That figure misses the project's row vtune_current (at most 0.1 uA) and is listed as open.
+
+Phase noise
+-----------
+
+The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis. It adds two parts in power. The tank's part follows Leeson's formula, with the tank Q from the inductor, bank and varactor losses at the oscillation frequency and the noise factor of the gm cell from .noise at its operating point. The tuning part is the frequency noise of the varactor bias nodes at 1 MHz, from .noise of the gate-to-channel voltage of each varactor group weighted by that group's frequency sensitivity. The figure is printed for the worse of band 0 and band 7 at vtune 0.9 V, which is band 7 at every corner. The design notes give the method and the contributions in full.
+
+Real-number model
+-----------------
+
+``model/vco_model.sv`` is a real-number SystemVerilog model of the whole VCO for synthesizer simulations. It runs in Icarus Verilog (``iverilog -g2012``) with the package ``vco_fit``, which holds its tables and is written for each corner by the model bench from block runs of the extracted core, the bias and the inductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - en
+     - logic
+     - high starts the bias delay, then the envelope grows
+   * - band[2:0]
+     - logic
+     - band code
+   * - vtune
+     - real, V
+     - tuning voltage; the tables cover 0.2 to 1.6 V and hold their end values beyond
+   * - vdd
+     - real, V
+     - supply; its effect is taken from one block run 0.1 V above the corner's supply
+   * - outp, outn
+     - real, V
+     - differential waveform about the tank's common mode
+   * - amplitude
+     - real, V
+     - differential peak of the envelope
+   * - frequency
+     - real, Hz
+     - oscillation frequency, 0 while the core is off
+
+The frequency follows omega^2 = 1/(LC) - (R_s/L)^2. L and R_s are the inductor's, at the corner's temperature. C is the sum of the core's capacitance at its bias point (vtune, the amplitude and the supply, with each band bit adding its own weight) and the inductor's own. The reactive power of the core's harmonic currents lowers omega by a Groszkowski term taken from the same block runs. The amplitude is the one at which the core's fundamental current, which the tail current sets, times the tank's parallel resistance returns the amplitude. After en rises the envelope waits for the bias delay and then grows from the tank's thermal noise at the rate given by the net conductance over twice the tank capacitance. Parameters ``STEP_PS`` and ``UPDATE_PS`` set the waveform's time step (10 ps) and the envelope's (50 ps).
+
+The model bench runs 22 transistor transients per corner (the ten tune points and the sixteen bands points) and the model at the same points. Its worst error over both sets is the row model_agreement, at most 1.5%. The worst error at every corner is in the table of figures above, and the points at tt are below.
+
+.. include:: tables/agreement.rst
+
+Layout
+------
+
+.. figure:: plots/layout.png
+
+   vco_core as drawn by ``layout/vco_core.tcl``: decoupling, bank, varactors and gm cell stacked about the tank axis, with the tank bus on metal5.
+
+The pins are on the left edge of the core. outp and outn leave on metal5 for the inductor.
+
+Sources
+-------

@@ -107,7 +107,7 @@ The table of `make sim` has one row for each point of the tune bench, with the b
 
 ## Tools
 
-The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`), which runs KLayout and Netgen for DRC and LVS. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The figures of `make plots` also need gnuplot (6.0, with its pngcairo terminal) and KLayout (0.30). The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
+The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with tcltest, GNU make, the SKY130 PDK under `PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`), which runs KLayout and Netgen for DRC and LVS. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which `make test` prints. The figures of `make plots` also need gnuplot (6.0, with its pngcairo terminal) and KLayout (0.30). The Makefile installs Tcl from Debian's packages when tclsh is missing, and `.ci/run` installs make and Tcl before it calls `make test`.
 
 ## Sign-off
 
@@ -125,10 +125,13 @@ The project needs ngspice (45), Magic (8.3), Tcl 8.6 with tcltest, GNU make, the
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
 | bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
+| model | command bench: block runs of the extracted core, bias and inductor, the real-number model in Icarus at the tune and bands points and over the band plan, and 22 transistor transients | error_max_pct, error_tune_max_pct, error_bands_max_pct, l_diff_nh, r_series_ohm, core_current_ma, bias_delay_ns |
 | noise | bands 0 and 7 at vtune 0.9 V: .ac and .noise at the operating point, the inductor alone, and oscillating runs with each varactor group's gates offset | pn_1mhz_dbc, pn_tank_dbc, pn_tune_dbc, q_tank, noise_factor, f0_ghz, amplitude_v, rp_ohm, worst_band, resistor_noise_ratio |
 
-The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Two planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, which bias_startup catches, and the tank bus stopped short of the inductor ports, which LVS catches.
+The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Three planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
-Documents: `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, the sizing runs and the phase-noise estimate).
+The real-number model is `model/vco_model.sv`, with a frequency meter and the model bench's runner beside it. `make model-check` runs its own self-checking Icarus bench on the known-answer tables of `tests/cases/vco_fit_known.sv`; `make test` includes it.
+
+Documents: `doc/datasheet.rst` (the datasheet, with its figures in `doc/plots/` and its tables in `doc/tables/`, made by `make plots` and `make tables` from a whole run), `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, the sizing runs and the phase-noise estimate).
