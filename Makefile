@@ -16,7 +16,7 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 
-layout: build/layout/vco_core.gds
+layout: build/layout/vco_core.gds build/layout/vco_bias.gds
 
 build/layout/vco_core.gds: layout/vco_core.tcl
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
@@ -25,12 +25,23 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
-# flat capacitance-only netlist, fingers joined back into their devices
-extract: build/extracted/vco_core_merged.spice
+build/layout/vco_bias.gds: layout/vco_bias.tcl
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_bias.tcl > build/layout/magic_bias.log 2>&1 || { tail -20 build/layout/magic_bias.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic_bias.log; exit 1; }
+
+# flat capacitance-only netlists, fingers joined back into their devices
+extract: build/extracted/vco_core_merged.spice build/extracted/vco_bias_merged.spice
 
 build/extracted/vco_core_merged.spice: build/layout/vco_core.gds cells/vco_core.spice cells/vco_gm.spice cells/vco_var.spice cells/vco_bank.spice scripts/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/vco_core.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/vco_core.spice $@
+
+build/extracted/vco_bias_merged.spice: build/layout/vco_bias.gds cells/vco_bias.spice scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/vco_bias.toml
+	tclsh scripts/merge_fingers.tcl build/extracted/vco_bias.spice $@
 
 unit: model-check
 	tclsh tests/all.tcl
