@@ -44,12 +44,13 @@ meas tran ten when v(en)=$&half rise=1
 meas tran ifinal avg isup from=250n to=300n
 let ibias_ua = ifinal * 1e6
 echo "ibias_ua = $&ibias_ua"
-* a bias that never starts counts as the whole record
+* settled once the current stays within 10% of its final value; a bias that never starts counts as the whole record
 let t_start_ns = (300n - ten) * 1e9
 if ifinal > 50e-6
-  let target = 0.9 * ifinal
-  meas tran t90 when isup=$&target cross=last
-  let t_start_ns = (t90 - ten) * 1e9
+  let error = abs(isup - ifinal)
+  let band = 0.1 * ifinal
+  meas tran tsettle when error=$&band cross=last
+  let t_start_ns = (tsettle - ten) * 1e9
 end
 echo "t_start_ns = $&t_start_ns"
 .endc

@@ -3,7 +3,7 @@ variable tracks {}
 variable reach
 variable column {
     vss 0 vdd 0 pgate 1 pcas 2 ncas 3 ngate 4 mid1 4 degen 5 mid2 5
-    rep_source 6 istr_mid 6 en 7 enb 8 sense 9 foot1 10 iref_mid 10
+    rep_source 6 istr_mid 6 en 7 enb 8 sense 0 foot1 10 iref_mid 10
     foot2 11 rep_mid 11 vbn 12
 }
 
@@ -218,19 +218,6 @@ proc draw {} {
         xrrep 5.6 rep_source vss
     } {pgate pcas ncas ngate degen vss rep_source}]
 
-    # enable, off switches, start-up and the vbn replica
-    set kinds {
-        invn {nfet_01v8 0.5 0.15 {en enb vss}}
-        offn {nfet_01v8 1 0.15 {enb ngate vss}}
-        offv {nfet_01v8 1 0.15 {enb vbn vss}}
-        senoff {nfet_01v8 0.42 0.15 {enb sense vss}}
-        senn {nfet_01v8 1 2 {ngate sense vss}}
-        kick {nfet_01v8 0.42 0.5 {sense pgate vss}}
-        replica {nfet_01v8_lvt 5 0.15 {vbn vbn rep_source}}
-    }
-    set y [row xns $y {invn 1 offn 1 offv 1 senoff 1 senn 1 kick 1 replica 1} $kinds \
-        {en enb ngate vbn sense pgate rep_source vss}]
-
     # loop pair, the 2x lvt device split about the 1x
     set kinds {
         W {nfet_01v8_lvt 8 2 {ngate foot2 degen}}
@@ -246,6 +233,19 @@ proc draw {} {
         D {nfet_01v8_lvt 8 0.5 vss}
     }
     set y [row xnc $y {D 1 B 1 A 1 B 1 D 1} $kinds {ncas pcas ngate foot1 foot2 vss}]
+
+    # enable, off switches, start-up and the vbn replica
+    set kinds {
+        invn {nfet_01v8 0.5 0.15 {en enb vss}}
+        offn {nfet_01v8 1 0.15 {enb ngate vss}}
+        offv {nfet_01v8 1 0.15 {enb vbn vss}}
+        senoff {nfet_01v8 0.42 0.15 {enb sense vss}}
+        senn {nfet_01v8 1 2 {ngate sense vss}}
+        kick {nfet_01v8 0.42 0.5 {sense pgate vss}}
+        replica {nfet_01v8_lvt 5 0.15 {vbn vbn rep_source}}
+    }
+    set y [row xns $y {senoff 1 kick 1 senn 1 invn 1 offn 1 offv 1 replica 1} $kinds \
+        {en enb vss rep_source ngate vbn pgate sense}]
     ring p -1.5 0 $width $y
     tie vss -1.2 0 $y
 
@@ -259,8 +259,8 @@ proc draw {} {
         senp {pfet_01v8 0.42 4 {enb sense_top vdd}}
         senq {pfet_01v8 0.42 2 {ncas sense sense_top}}
     }
-    set y [row xps $y {invp 1 offp 1 senp 1 senq 1} $kinds \
-        {en enb pgate sense_top ncas sense vdd}]
+    set y [row xps $y {senq 1 senp 1 invp 1 offp 1} $kinds \
+        {sense sense_top ncas pgate vdd en enb}]
 
     # iref and vbn outputs interleaved, cascodes in the same order
     set outputs {D 1 I 1 R 2 I 2 R 2 I 2 R 3 I 2 R 2 I 2 R 2 I 1 D 1}
