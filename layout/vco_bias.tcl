@@ -1,6 +1,9 @@
 namespace eval bias {
 variable tracks {}
 variable reach
+
+# Buses that never overlap in height share a column. sense sits next to the rows on column 0,
+# because its weak pull-up makes the start-up time follow its capacitance.
 variable column {
     vss 0 vdd 0 pgate 1 pcas 2 ncas 3 ngate 4 mid1 4 degen 5 mid2 5
     rep_source 6 istr_mid 6 en 7 enb 8 sense 0 foot1 10 iref_mid 10
@@ -12,7 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# generator device with its centre at x, y; returns its size
+# generator device centred at x, y
 proc device {type name x y params} {
     set p [sky130::sky130_fd_pr__${type}_defaults]
     foreach {key value} $params {dict set p $key $value}
@@ -27,7 +30,7 @@ proc device {type name x y params} {
     return [list $width $height]
 }
 
-# metal2 riser from a metal1 point to its track in the channel above
+# metal2 riser to the track above
 proc connect {x y net} {
     variable channel
     variable reach
@@ -42,7 +45,8 @@ proc connect {x y net} {
     lappend reach($track) $x
 }
 
-# one unit with its gate ring; a net list of one name is a dummy tied to it
+# unit with its gate ring
+# A net list of one name makes a dummy, shorted whole and tied to that net.
 proc unit {type name nf w l x0 yc nets} {
     set size [device $type $name 0 $yc [list w $w l $l nf $nf guard 0]]
     set well [expr {[string match pfet* $type] ? 0.36 : 0.0}]
@@ -74,7 +78,7 @@ proc unit {type name nf w l x0 yc nets} {
     return [expr {$nf * $pitch + 1.6}]
 }
 
-# tracks of the channel above a row, bottom up
+# tracks above a row, bottom up
 proc channel {y nets} {
     variable channel {}
     variable tracks
@@ -87,7 +91,7 @@ proc channel {y nets} {
     return [expr {$track + 0.2}]
 }
 
-# transistor row from the left edge over a tap strip; returns the top of its channel
+# row over a tap strip, with its channel
 proc row {prefix y units kinds nets} {
     variable tap
     variable width
@@ -113,7 +117,8 @@ proc row {prefix y units kinds nets} {
     return $top
 }
 
-# vertical resistors, both heads taken up past the body
+# resistor row
+# Both heads are taken up past the body, so one channel above serves the row.
 proc resistors {y list nets} {
     set longest [tcl::mathfunc::max {*}[lmap {name l a b} $list {set l}]]
     set yc [expr {$y + $longest / 2.0 + 3.0}]
@@ -149,7 +154,7 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# ring tied to the supply tracks that cross its left side
+# ring ties where supply tracks cross
 proc tie {net x y1 y2} {
     variable tracks
     foreach {track name} $tracks {
@@ -167,7 +172,7 @@ proc bus_x {net} {
     return [expr {-3.0 - 1.2 * [dict get $column $net]}]
 }
 
-# tracks, buses on metal4 at the left, and labels
+# tracks, metal4 buses and labels
 proc wire {ports} {
     variable tracks
     variable reach
