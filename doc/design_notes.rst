@@ -335,3 +335,41 @@ Planted fault in the varactor bias
 ----------------------------------
 
 ``tests/faults/high_pairs_on_tap1.patch`` puts the gates of the high-end pairs 6 and 7 on tap1 (about 40 mV) instead of tap5, in the schematic and in the drawn core alike, as a slipped comparison in the layout script would. With vtune at the upper rail those oxides see 2.17 V at tt, and the row varactor_oxide_rails catches it on the four-point rails bench (``signoff sim signoff/vco.toml rails --corner tt`` on a patched copy). The fault moves the model too. On the patched copy at tt the model's frequency at 0.9 V falls from 2.2085 to 2.1925 GHz in band 0 and from 2.6199 to 2.5968 GHz in band 7, and the model still agrees with the patched transistors within 0.23%.
+
+Bias layout
+-----------
+
+layout/vco_bias.tcl draws the bias in Magic from the PDK's device generators, as the core is drawn. The block is 65 x 174 um. The nmos half sits at the bottom inside a p-tap ring and holds, from the bottom up, the four res_high_po resistors (w 1 um, lengths as in the schematic), the loop pair, the nmos cascodes, and the row of start-up, enable and off devices with the vbn replica. The pmos half sits above in one n-well with its own n-tap ring and holds the start-up pull-up with the enable inverter's pfet, the output cascodes, the output mirrors, the loop mirror and the loop cascodes. Every row stands on a tap strip, which keeps every diffusion within the 15 um of the latch-up rules.
+
+Each row's sources, drains and gates rise on metal2 to metal3 tracks in the channel above the row. Nets that reach more than one channel run on metal4 buses at the left edge, and buses that never overlap in height share a column. en, vbn, vdd and vss are labelled on their buses, iref and istr on their tracks, and every inner net carries its schematic name, so the benches probe v(xbias.sense) on the extraction as on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+     - Dummies
+   * - loop mirror (xmirror1, xmirror2) with xistr
+     - common centroid in units of two fingers (A B S B A), istr at the centre
+     - one finger at each end
+   * - loop cascodes (xcasp1, xcasp2) with xistrc
+     - the mirror's order, in the row above it
+     - one finger at each end
+   * - output mirrors (xiref, xrep)
+     - interleaved in units of one to three fingers, symmetric about the centre
+     - one finger at each end
+   * - output cascodes (xirefc, xrepc)
+     - the output mirrors' order, in the row below them
+     - one finger at each end
+   * - nmos cascodes (xcasn1, xcasn2)
+     - common centroid (B A B)
+     - one finger at each end
+   * - loop pair (xnarrow, xwide)
+     - the two lvt fingers of xwide on either side of the standard-vt xnarrow
+     - one lvt finger at each end
+
+``signoff run signoff/vco_bias.toml`` gives zero DRC errors in Magic and KLayout and an LVS match against cells/vco_bias.spice, with 1238 fF of wiring capacitance in Magic's extraction and an area of 11350 um². Its own row, bias_enable_start, times the bias supply current to within 10% of its final value after en rises with the supply up, with the core's tail reference, tail gate filter, nmos pair gate bias and varactor string as kit devices in the bench (benches/bias_enable.sp). The signoff/vco.toml and signoff/vco_crossings.toml runs simulate the joined extraction (build/extracted/vco_bias_merged.spice).
+
+The start-up time is the figure that moved. In the bias bench at tt (``signoff sim signoff/vco.toml bias --corner tt``, extracted core) the schematic bias gives 35.5 ns and the extracted bias 65.2 ns, while the steady current stays at 0.33 mA. The sense node, which turns the start-up kick off, is charged by a pull-up of a few microamperes, so the kick lasts longer with wiring on it. The loop current then overshoots to 0.72 mA after en and settles slowly to its final 0.33 mA. In the first floorplan the start-up row sat at the bottom of the block, sense carried 22 fF of wiring and the bias bench read 86.9 ns. Moving that row next to the well and the sense bus next to the rows brought sense to 9.6 fF. The block bench then reads 63.3 ns at tt. Rerun by hand on copies of that extraction, it gave 42.8 ns without the wiring capacitance of sense and 34.7 ns without any wiring capacitance, so most of the remaining difference is on that one node.
+
+The tail bench at tt (``signoff sim signoff/vco.toml tail --corner tt``, extracted core) reads 3.987 mA and a change of 2.59% over the supply steps on the extracted bias, against 3.955 mA and 1.82% with the schematic bias. Both stay well inside tail_supply.

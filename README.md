@@ -19,7 +19,7 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
-The figures below come from the CI run of this revision in a fresh clone (`make test`, which runs `signoff run` on every configuration in `signoff/`). vco_core is simulated from its extracted layout (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), with vco_bias and vco_ind as schematics. The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
+The figures below come from the CI run of the revision before the bias was drawn, in a fresh clone (`make test`, which runs `signoff run` on every configuration in `signoff/`). vco_core is simulated from its extracted layout (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), with vco_bias and vco_ind as schematics. The figures of the drawn bias follow the table. The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,6 +52,21 @@ The figures below come from the CI run of this revision in a fresh clone (`make 
 
 `signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, and its own row, the disabled supply current of the core as Magic extracts it, at most 0.0098 uA at tt, ss_hot and ff_cold; its verdict is SIGNOFF PASS. `signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Every crossing row is met but the swing at ff, 1.98 V, 85 C with res and cap high, 0.743 Vpp against 0.8 Vpp, which is listed. The design notes give the whole crossing table.
 
+`signoff/vco_bias.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn bias against cells/vco_bias.spice, and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises, with the core's loads as kit devices in the bench. It reads 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns, and the verdict is SIGNOFF PASS.
+
+With the bias drawn, single-bench runs of `signoff/vco.toml` on the extracted core and the extracted bias give the figures below, next to the same runs with the schematic bias. The other rows have not been rerun on the extracted bias. The start-up time moved because of the wiring on the start-up sense node (design notes).
+
+| Figure | Bench | Corner | Schematic bias | Extracted bias |
+|---|---|---|---|---|
+| bias start-up, worse of power-up and enable (bias_startup) | bias | tt | 35.5 ns | 65.2 ns |
+| bias start-up after power-up alone | bias | tt | 15.1 ns | 36.1 ns |
+| bias start-up over ss_cold, ss_hot, ff_cold and ff_hot | bias | worst | 49.1 ns (ff_cold, CI run) | 76.5 ns (ss_cold) |
+| bias start-up with mismatch, 10 samples at -40, 27 and 85 C | bias | tt | 48.0 ns (CI run) | 75.1 ns (-40 C) |
+| start-up device gate after release, with mismatch | bias | tt | 0.0005 V (CI run) | 0.0005 V |
+| bias supply current | bias | tt | 0.331 mA | 0.329 mA |
+| tail current at 1.80 V | tail | tt | 3.955 mA | 3.987 mA |
+| tail current change over 1.62 to 1.98 V | tail | tt | 1.82% | 2.59% |
+
 The open items are listed in `signoff/pending`, so the verdict of `signoff/vco.toml` and `signoff/vco_crossings.toml` is SIGNOFF OPEN, not a sign-off.
 
 In band 0 the oscillating core draws the following tail current (tail bench at its 1.80 V step) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V), all on the extracted core in the same run. The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
@@ -78,7 +93,7 @@ The CI run took 11.3 minutes on 8 cores and about 75 core-minutes in all.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. vco_core is drawn in `layout/vco_core.tcl` and simulated from its extraction; the others are simulated from their schematics.
+Each block is one hand-written SPICE subcircuit in `cells/`. vco_core and vco_bias are drawn in `layout/vco_core.tcl` and `layout/vco_bias.tcl` and simulated from their extractions. vco_ind is simulated from its schematic.
 
 | Block | Contents |
 |---|---|
@@ -88,7 +103,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. vco_core is drawn i
 | vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail and its reference |
 | vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and clamped mid-pair feed |
 | vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches, drivers gated by en, and plate dividers |
-| vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current |
+| vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current; drawn |
 
 ## Use
 
@@ -103,7 +118,7 @@ The table of `make sim` has one row for each point of the tune bench, with the b
 
 `make plots` draws the datasheet figures in `doc/plots/` from the run folders of a whole run (`PLOT_RUNS`, by default build/signoff/vco/spec) and from the drawn core. It is not part of CI, and it installs gnuplot-nox when gnuplot is missing. `doc/plots/README.rst` lists the figures and their sources.
 
-`make layout` draws the core alone (build/layout/vco_core.gds) and `make extract` adds its joined capacitance-only netlist (build/extracted/). GDS and extraction are built, never committed.
+`make layout` draws the core and the bias (build/layout/vco_core.gds, build/layout/vco_bias.gds) and `make extract` adds their joined capacitance-only netlists (build/extracted/). GDS and extraction are built, never committed.
 
 ## Tools
 
@@ -111,7 +126,7 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 
 ## Sign-off
 
-`signoff/vco.limits.toml` holds the locked limits of the specification and is a byte-equal copy of the locked file. `signoff/vco.toml` includes it, lists the leaf cells (vco_core, vco_bias, vco_ind), points vco_core at its layout and joined extraction, lists the benches and adds the project's own rows. `signoff/vco_core.toml` (kind analog) checks the drawn core alone: DRC, LVS, extraction and one short row. `signoff/vco_crossings.toml` has the crossing corners and the shortest bench of each block. The benches are plain ngspice decks in `benches/`, and Tcl scripts in `scripts/` turn their waveforms into figures. The tests of those scripts are in `tests/`, with their inputs in `tests/cases/`.
+`signoff/vco.limits.toml` holds the locked limits of the specification and is a byte-equal copy of the locked file. `signoff/vco.toml` includes it, lists the leaf cells (vco_core, vco_bias, vco_ind), points vco_core and vco_bias at their layouts and joined extractions, lists the benches and adds the project's own rows. `signoff/vco_core.toml` and `signoff/vco_bias.toml` (kind analog) check each drawn block alone: DRC, LVS, extraction and one short row. `signoff/vco_crossings.toml` has the crossing corners and the shortest bench of each block. The benches are plain ngspice decks in `benches/`, and Tcl scripts in `scripts/` turn their waveforms into figures. The tests of those scripts are in `tests/`, with their inputs in `tests/cases/`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -124,11 +139,12 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | startup | en rising with the supply up, growth from seeded tank noise | t90_ns |
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
 | bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
+| enable | the bias alone with the core's loads as kit devices, en rising with the supply up (signoff/vco_bias.toml) | t_start_ns, ibias_ua |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
 | model | command bench: block runs of the extracted core, bias and inductor, the real-number model in Icarus at the tune and bands points and over the band plan, and 22 transistor transients | error_max_pct, error_tune_max_pct, error_bands_max_pct, l_diff_nh, r_series_ohm, core_current_ma, bias_delay_ns |
 | noise | bands 0 and 7 at vtune 0.9 V: .ac and .noise at the operating point, the inductor alone, and oscillating runs with each varactor group's gates offset | pn_1mhz_dbc, pn_tank_dbc, pn_tune_dbc, q_tank, noise_factor, f0_ghz, amplitude_v, rp_ohm, worst_band, resistor_noise_ratio |
 
-The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Three planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; and the tank bus stopped short of the inductor ports, which LVS catches.
+The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Three planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, in the schematic and the drawn bias, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
