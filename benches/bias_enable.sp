@@ -44,7 +44,8 @@ meas tran ten when v(en)=$&half rise=1
 meas tran ifinal avg isup from=250n to=300n
 let ibias_ua = ifinal * 1e6
 echo "ibias_ua = $&ibias_ua"
-* settled once the current stays within 10% of its final value; a bias that never starts counts as the whole record
+* settling within 10% of the final current
+* A bias that never starts counts as the whole record.
 let t_start_ns = (300n - ten) * 1e9
 if ifinal > 50e-6
   let error = abs(isup - ifinal)
