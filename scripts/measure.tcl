@@ -96,11 +96,15 @@ proc measure::frequency {crossings start stop} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
-# frequency of the last two windows; a point whose windows differ is not settled
-proc measure::settled_frequency {time values} {
+# frequency of the last two windows before stop; a point whose windows differ is not settled
+proc measure::settled_frequency {time values {stop ""}} {
     variable window_ns
     variable settle_mhz
-    set stop [lindex $time end]
+    if {$stop eq ""} {
+        set stop [lindex $time end]
+    } elseif {$stop > [lindex $time end]} {
+        error "record ends before [format %.3g $stop] s"
+    }
     set middle [expr {$stop - $window_ns * 1e-9}]
     set start [expr {$stop - 2 * $window_ns * 1e-9}]
     if {$start < [lindex $time 0]} {
@@ -113,6 +117,18 @@ proc measure::settled_frequency {time values} {
         error [format "not settled: %.3f and %.3f MHz in consecutive windows" [expr {$first / 1e6}] [expr {$second / 1e6}]]
     }
     return [expr {($first + $second) / 2.0}]
+}
+
+# frequency in consecutive windows from start to stop, as a list of window start and frequency
+proc measure::window_frequencies {crossings start stop} {
+    variable window_ns
+    set width [expr {$window_ns * 1e-9}]
+    set result {}
+    for {set i 0} {$start + ($i + 1) * $width <= $stop} {incr i} {
+        set begin [expr {$start + $i * $width}]
+        lappend result $begin [frequency $crossings $begin [expr {$begin + $width}]]
+    }
+    return $result
 }
 
 # amplitude and averages
@@ -237,18 +253,22 @@ proc measure::t90 {time values enable final_start} {
     error "amplitude never reached 90% of its final value"
 }
 
-# rising-edge time of a pin waveform at half its swing
-proc measure::edge_time {time values threshold} {
+# time of the first edge of a pin waveform through threshold, rising or falling
+proc measure::edge_time {time values threshold {sense rising}} {
+    if {$sense ni {rising falling}} {
+        error "unknown edge $sense"
+    }
+    set sign [expr {$sense eq "rising" ? 1.0 : -1.0}]
     set previous_t [lindex $time 0]
     set previous_v [lindex $values 0]
     foreach t [lrange $time 1 end] v [lrange $values 1 end] {
-        if {$previous_v < $threshold && $v >= $threshold} {
+        if {$sign * ($previous_v - $threshold) < 0 && $sign * ($v - $threshold) >= 0} {
             return [expr {$previous_t + ($t - $previous_t) * double($threshold - $previous_v) / ($v - $previous_v)}]
         }
         set previous_t $t
         set previous_v $v
     }
-    error "no rising edge through $threshold"
+    error "no $sense edge through $threshold"
 }
 
 proc measure::window {time values start stop} {

@@ -6,6 +6,7 @@ source [file join $root scripts tune_post.tcl]
 source [file join $root scripts startup_post.tcl]
 source [file join $root scripts tail_post.tcl]
 source [file join $root scripts bias_post.tcl]
+source [file join $root scripts bandstep_post.tcl]
 set cases [file join $root tests cases]
 set scratch [makeDirectory measure_scratch]
 
@@ -383,5 +384,162 @@ test entry-missing-record {a tail script run on an empty folder fails} -body {
         array set ::env $saved
     }
 } -returnCodes error -match glob -result {*missing waveform*}
+
+# pushing
+
+proc write_tail {path frequencies {stop 180e-9} {drift 0.0}} {
+    set time {}
+    set differential {}
+    set current {}
+    set phase 0.0
+    set step 10e-12
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        set t [expr {$i * $step}]
+        set index [expr {$t < 60.5e-9 ? 0 : ($t < 120.5e-9 ? 1 : 2)}]
+        set frequency [expr {[lindex $frequencies $index] + $drift * $t / 1e-9}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
+        lappend time $t
+        lappend differential [expr {0.8 * sin($phase)}]
+        lappend current [expr {$index == 0 ? 3.9e-3 : ($index == 1 ? 4.0e-3 : 4.1e-3)}]
+    }
+    write_columns $path $time $differential $current
+}
+
+test tail-pushing {2210, 2206 and 2202 MHz at 1.62, 1.80 and 1.98 V give -22.22 MHz/V} -body {
+    set folder [makeDirectory tail_pushing]
+    write_tail [file join $folder tail.dat] {2.210e9 2.206e9 2.202e9}
+    set text [capture_output print_tail $folder]
+    regexp {pushing_mhz_per_v = (-?[0-9.]+)} $text -> slope
+    regexp {f_1v62_mhz = ([0-9.]+)} $text -> low
+    regexp {f_1v98_mhz = ([0-9.]+)} $text -> high
+    list [near $slope -22.222 0.02] [near $low 2210.0 0.005] [near $high 2202.0 0.005]
+} -result {1 1 1}
+
+test tail-pushing-sign {a frequency that rises with the supply gives a positive slope} -body {
+    set folder [makeDirectory tail_pushing_sign]
+    write_tail [file join $folder tail.dat] {2.202e9 2.206e9 2.210e9}
+    regexp {pushing_mhz_per_v = (-?[0-9.]+)} [capture_output print_tail $folder] -> slope
+    near $slope 22.222 0.02
+} -result 1
+
+test tail-short {a record that stops inside the last window fails} -body {
+    set folder [makeDirectory tail_short]
+    write_tail [file join $folder tail.dat] {2.210e9 2.206e9 2.202e9} 177e-9
+    capture_output print_tail $folder
+} -returnCodes error -match glob -result {record ends before*}
+
+test tail-drifting {a frequency still moving 0.2 MHz per ns is not settled} -body {
+    set folder [makeDirectory tail_drifting]
+    write_tail [file join $folder tail.dat] {2.210e9 2.206e9 2.202e9} 180e-9 0.2e6
+    capture_output print_tail $folder
+} -returnCodes error -match glob -result {not settled*}
+
+test tail-garbled {a garbled tail record fails} -body {
+    set folder [makeDirectory tail_garbled]
+    file copy -force [file join $cases short_row.dat] [file join $folder tail.dat]
+    print_tail $folder
+} -returnCodes error -match glob -result {*expected 4 fields*}
+
+# band settling
+
+# band pin edge at 60.5 ns, frequency from start to final with an exponential of tau after it
+proc write_step {path direction start final tau {stop 1060e-9}} {
+    set time {}
+    set differential {}
+    set pin {}
+    set phase 0.0
+    set step 10e-12
+    set edge 60.5e-9
+    for {set i 0} {50e-9 + $i * $step <= $stop} {incr i} {
+        set t [expr {50e-9 + $i * $step}]
+        if {$t < $edge} {
+            set frequency $start
+        } else {
+            set frequency [expr {$final + 20e6 * ($start < $final ? -1 : 1) * exp(-($t - $edge) / $tau)}]
+        }
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
+        set ramp [expr {min(1.0, max(0.0, ($t - 60e-9) / 1e-9))}]
+        lappend time $t
+        lappend differential [expr {0.8 * sin($phase)}]
+        lappend pin [expr {1.8 * ($direction eq "up" ? $ramp : 1.0 - $ramp)}]
+    }
+    write_columns $path $time $differential $pin
+}
+
+proc settle_figures {text} {
+    regexp {settle_up_ns = ([0-9.]+)} $text -> up
+    regexp {settle_down_ns = ([0-9.]+)} $text -> down
+    regexp {settle_max_ns = ([0-9.]+)} $text -> worst
+    regexp {f_final_up_mhz = ([0-9.]+)} $text -> high
+    regexp {f_final_down_mhz = ([0-9.]+)} $text -> low
+    list $up $down $worst $high $low
+}
+
+# within 0.5 MHz of a 20 MHz exponential after tau ln 40, rounded up to a 5 ns window
+test bandstep-known {tau 100 ns up and 60 ns down settle after 370 and 220 ns} -body {
+    set folder [makeDirectory bandstep_known]
+    write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 100e-9
+    write_step [file join $folder bandstep_down.dat] down 2.62e9 2.21e9 60e-9
+    lassign [settle_figures [capture_output print_bandstep $folder 1.8]] up down worst high low
+    list [near $up 370 6] [near $down 220 6] [near $worst 370 6] [near $high 2620.0 0.05] [near $low 2210.0 0.05]
+} -result {1 1 1 1 1}
+
+test bandstep-worst-down {the slower step sets settle_max, in either direction} -body {
+    set folder [makeDirectory bandstep_worst_down]
+    write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 60e-9
+    write_step [file join $folder bandstep_down.dat] down 2.62e9 2.21e9 100e-9
+    lassign [settle_figures [capture_output print_bandstep $folder 1.8]] up down worst
+    list [near $up 220 6] [near $down 370 6] [near $worst 370 6]
+} -result {1 1 1}
+
+test bandstep-short {a record that ends while the frequency still drifts fails} -body {
+    set folder [makeDirectory bandstep_short]
+    write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 100e-9 660e-9
+    lassign [measure::read_columns [file join $folder bandstep_up.dat] 2] time differential pin
+    band_settling $time $differential $pin 0.9 up
+} -returnCodes error -match glob -result {record too short*}
+
+test bandstep-short-figure {a short record in one direction leaves no settle_max} -body {
+    set folder [makeDirectory bandstep_short_figure]
+    write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 100e-9
+    write_step [file join $folder bandstep_down.dat] down 2.62e9 2.21e9 60e-9 420e-9
+    set code [catch {capture_output print_bandstep $folder 1.8} message]
+    list $code [regexp {settle_max_ns} $::captured] [regexp {step down failed: record too short} $::captured]
+} -result {1 0 1}
+
+test bandstep-swapped {a down record whose frequency rises fails} -body {
+    set folder [makeDirectory bandstep_swapped]
+    write_step [file join $folder bandstep_down.dat] down 2.21e9 2.62e9 60e-9
+    lassign [measure::read_columns [file join $folder bandstep_down.dat] 2] time differential pin
+    band_settling $time $differential $pin 0.9 down
+} -returnCodes error -match glob -result {band step down moved*}
+
+test bandstep-wrong-edge {an up record with a falling pin fails} -body {
+    set folder [makeDirectory bandstep_wrong_edge]
+    write_step [file join $folder bandstep_up.dat] down 2.21e9 2.62e9 60e-9
+    lassign [measure::read_columns [file join $folder bandstep_up.dat] 2] time differential pin
+    band_settling $time $differential $pin 0.9 up
+} -returnCodes error -match glob -result {no rising edge*}
+
+test bandstep-garbled {the script exits non-zero on garbled records} -body {
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) [file join $cases bandstep_garbled]
+    set ::env(SIGNOFF_VDD) 1.8
+    try {
+        exec tclsh [file join $root scripts bandstep_post.tcl]
+    } finally {
+        array set ::env $saved
+    }
+} -returnCodes error -match glob -result {*expected 4 fields*not a number*band settling not measured*}
+
+test edge-falling {a falling edge is found at half supply, a rising one is not taken} -body {
+    measure::edge_time {0 1 2 3 4} {0 1.8 1.8 0 0} 0.9 falling
+} -result 2.5
+
+test window-frequencies {consecutive 5 ns windows of a 2.4 GHz sine} -body {
+    lassign [sine 2.4e9 0.5 20e-9] time values
+    set windows [measure::window_frequencies [measure::rising_crossings $time $values] 0 20e-9]
+    list [llength $windows] [near [lindex $windows 1] 2.4e9 1e5] [near [lindex $windows 6] 15e-9 1e-15]
+} -result {8 1 1}
 
 cleanupTests
