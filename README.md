@@ -137,14 +137,15 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | edges | band 0 at 1.4 V and band 7 at 0.4 V, for the crossings | f_min_ghz, f_max_ghz, swing_min_vpp, vox_max_v |
 | off | en low, band codes 000 and 111, transient | idd_off_ua |
 | startup | en rising with the supply up, growth from seeded tank noise | t90_ns |
-| tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma |
+| tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma, f_1v62_mhz, f_1v80_mhz, f_1v98_mhz, pushing_mhz_per_v |
+| bandstep | band code stepped 000 to 111 and 111 to 000 while oscillating, vtune 0.9 V | settle_up_ns, settle_down_ns, settle_max_ns, f_final_up_mhz, f_final_down_mhz |
 | bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
 | enable | the bias alone with the core's loads as kit devices, en rising with the supply up (signoff/vco_bias.toml) | t_start_ns, ibias_ua |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
 | model | command bench: block runs of the extracted core, bias and inductor, the real-number model in Icarus at the tune and bands points and over the band plan, and 22 transistor transients | error_max_pct, error_tune_max_pct, error_bands_max_pct, l_diff_nh, r_series_ohm, core_current_ma, bias_delay_ns |
 | noise | bands 0 and 7 at vtune 0.9 V: .ac and .noise at the operating point, the inductor alone, and oscillating runs with each varactor group's gates offset | pn_1mhz_dbc, pn_tank_dbc, pn_tune_dbc, q_tank, noise_factor, f0_ghz, amplitude_v, rp_ohm, worst_band, resistor_noise_ratio |
 
-The tune, bands, rails, edges and startup benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Three planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, in the schematic and the drawn bias, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; and the tank bus stopped short of the inductor ports, which LVS catches.
+The tune, bands, rails, edges, startup and bandstep benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Three planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, in the schematic and the drawn bias, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
