@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test deps layout extract unit model-check signoff pending plots tables clean
+.PHONY: sim test deps layout extract unit model-check signoff pending plots tables settling clean
 
 # the table is printed even when a row is missed, and the exit status is the bench's
 sim: deps extract
@@ -71,6 +71,14 @@ plots: build/layout/vco_core.gds
 	@command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 	tclsh scripts/plots.tcl $(PLOT_RUNS)
+
+# band settling at every corner, outside CI: about 10 minutes of one core per corner
+SETTLING_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+settling: deps extract
+	@for corner in $(SETTLING_CORNERS); do \
+		$(SIGNOFF) sim signoff/vco.toml bandstep --corner $$corner -j 1 --out build/settling/$$corner || exit 1; \
+	done
 
 # the datasheet's tables, from the same run folders
 tables:

@@ -373,3 +373,115 @@ Each row's sources, drains and gates rise on metal2 to metal3 tracks in the chan
 The start-up time is the figure that moved. In the bias bench at tt (``signoff sim signoff/vco.toml bias --corner tt``, extracted core) the schematic bias gives 35.5 ns and the extracted bias 65.2 ns, while the steady current stays at 0.33 mA. The sense node, which turns the start-up kick off, is charged by a pull-up of a few microamperes, so the kick lasts longer with wiring on it. The loop current then overshoots to 0.72 mA after en and settles slowly to its final 0.33 mA. In the first floorplan the start-up row sat at the bottom of the block, sense carried 22 fF of wiring and the bias bench read 86.9 ns. Moving that row next to the well and the sense bus next to the rows brought sense to 9.6 fF. The block bench then reads 63.3 ns at tt. Rerun by hand on copies of that extraction, it gave 42.8 ns without the wiring capacitance of sense and 34.7 ns without any wiring capacitance, so most of the remaining difference is on that one node.
 
 The tail bench at tt (``signoff sim signoff/vco.toml tail --corner tt``, extracted core) reads 3.987 mA and a change of 2.59% over the supply steps on the extracted bias, against 3.955 mA and 1.82% with the schematic bias. Both stay well inside tail_supply.
+
+Band settling
+-------------
+
+Each bit of the bank biases its plates from a divider on its driver (171 and 214 kOhm of res_high_po) and a 53 kOhm resistor per plate. A bit that is switched off starts with its plates at vss, and they charge towards about 1 V through the divider. Bit 2 carries 2.3 pF of MIM on its plates, which gives an estimated time constant of 0.25 us, so the frequency of a new band settles long after its amplitude.
+
+The bandstep testbench runs the core in band 0 at vtune 0.9 V on the fixture of the tune bench, with vdd through 1 ohm and 1 nH. At 60 ns the three band pins step to 111 through their 1 kOhm sources with a 1 ns edge, and a second run steps from 111 to 000. The post script measures the frequency from rising zero crossings in consecutive 5 ns windows that start at the pin's edge (half supply at band0). The settling time is the start of the first window from which every window stays within 0.5 MHz of the final frequency, the mean of the last two windows.
+
+The frequency still creeps at the end of any affordable record. The script therefore narrows the 0.5 MHz band by the drift over the last 300 ns, which stands for the drift still to come. A record fails the measurement when that drift exceeds 0.1 MHz, when the final value has not held for 300 ns, or when the frequency does not move by at least 1 MHz in the direction of the step. The step to 111 at ss_cold, run by hand to 2.4 us after the edge (the same deck with its stop time changed) and cut short before the post script, gave the following. A shorter record read a longer settling, never a shorter one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record after the edge
+     - Drift in the last 300 ns
+     - Settling
+   * - 1.34 us
+     - 0.413 MHz
+     - fails
+   * - 1.74 us
+     - 0.125 MHz
+     - fails
+   * - 1.94 us
+     - 0.086 MHz
+     - 1185 ns
+   * - 2.2 us (the deck)
+     - 0.035 MHz
+     - 1160 ns
+   * - 2.4 us
+     - 0.003 MHz
+     - 1125 ns
+
+The deck's record ends 2.2 us after the edge. At 1.94 us the drift is already close to its bound, and at 2.2 us it is at most 0.061 MHz over the five corners (ss_hot). The figures below are from ``signoff sim signoff/vco.toml bandstep --corner CORNER`` on the extracted core, with vco_bias and vco_ind as schematics. Each corner takes about 10 minutes for both steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 000 to 111
+     - 111 to 000
+     - Band 7, final
+     - Band 0, final
+   * - tt
+     - 845 ns
+     - 585 ns
+     - 2617.4 MHz
+     - 2210.0 MHz
+   * - ss_cold
+     - **1160 ns**
+     - 660 ns
+     - 2651.5 MHz
+     - 2191.9 MHz
+   * - ss_hot
+     - **1315 ns**
+     - 585 ns
+     - 2595.8 MHz
+     - 2110.7 MHz
+   * - ff_cold
+     - 320 ns
+     - 545 ns
+     - 2590.6 MHz
+     - 2237.2 MHz
+   * - ff_hot
+     - 570 ns
+     - 430 ns
+     - 2581.5 MHz
+     - 2225.2 MHz
+
+At tt the frequency peaks near 2619 MHz within 10 ns of the step to 111, falls to 2603 MHz about 70 ns after the edge, and then climbs by 14 MHz while the plates charge.
+
+A band search programs a code, waits and counts the frequency, three times for a 3-bit binary search, so a wait of about 1.5 us per step covers every corner, and an error of 0.5 MHz at the end of the wait is small against the 4.1 MHz by which adjacent bands overlap at the worst corner. The record of the slow corners takes about 10 minutes of one core per corner, which CI cannot afford beside the model bench, so the bench has no row and is run outside CI by ``make settling``. Its figures are recorded here and in the datasheet. Dividers of half the resistance at the same ratio would keep the off-state plate bias and about halve the time constant, for about 14 uA more supply current in band 7. They have not been tried.
+
+Frequency pushing
+-----------------
+
+The tail testbench runs band 0 at vtune 0.9 V with core and bias on their own supplies, stepped together from 1.62 to 1.80 V at 60 ns and to 1.98 V at 120 ns. The post script takes the frequency of each step from the last two 5 ns windows before the next step, fails the step when they differ by more than 0.5 MHz, and prints pushing_mhz_per_v, the slope between 1.62 and 1.98 V. The figures below are from ``signoff sim signoff/vco.toml tail --corner CORNER --samples 0`` on the extracted core, with vco_bias and vco_ind as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+     - Pushing
+   * - tt
+     - 2210.32 MHz
+     - 2206.31 MHz
+     - 2202.14 MHz
+     - -22.7 MHz/V
+   * - ss_cold
+     - 2189.07 MHz
+     - 2183.72 MHz
+     - 2178.30 MHz
+     - -29.9 MHz/V
+   * - ss_hot
+     - 2109.88 MHz
+     - 2106.14 MHz
+     - 2103.50 MHz
+     - -17.7 MHz/V
+   * - ff_cold
+     - 2243.20 MHz
+     - 2237.98 MHz
+     - 2235.23 MHz
+     - -22.2 MHz/V
+   * - ff_hot
+     - 2227.32 MHz
+     - 2224.86 MHz
+     - 2222.80 MHz
+     - -12.6 MHz/V
+
+The frequency is still moving at the end of each 60 ns step, by up to 0.15 MHz per 5 ns at tt, so the figure is the pushing within about 60 ns of a supply change. The tail deck at tt run by hand with 200 ns steps (step times and stop time changed) read 2210.05, 2206.53 and 2204.24 MHz, or -16.1 MHz/V, and was still moving. The tune bench, which starts every point from its own operating point, read 2210.83 MHz at 1.62 V and 2210.30 MHz at 1.98 V in band 0 at vtune 0.9 V, a static pushing of -1.5 MHz/V, and +11.7 MHz/V in band 7 (``signoff sim signoff/vco.toml tune --corner tt --at vdd=1.62,1.98``, extracted core). The tail figure is therefore the pushing that a supply step causes over the following tens of nanoseconds, and in band 0 it is much larger than the static pushing.

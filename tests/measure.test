@@ -492,6 +492,15 @@ test bandstep-worst-down {the slower step sets settle_max, in either direction} 
     list [near $up 220 6] [near $down 370 6] [near $worst 370 6]
 } -result {1 1 1}
 
+# true settling 480 ns; 0.09 MHz of drift in the last 300 ns narrows the band, which reads 500 ns
+test bandstep-creeping {a record that still creeps reads longer settling, never shorter} -body {
+    set folder [makeDirectory bandstep_creeping]
+    write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 130e-9
+    lassign [measure::read_columns [file join $folder bandstep_up.dat] 2] time differential pin
+    lassign [band_settling $time $differential $pin 0.9 up] delay before final drift
+    list [near [expr {$delay * 1e9}] 500 3] [near [expr {$drift / 1e6}] 0.089 0.005]
+} -result {1 1}
+
 test bandstep-short {a record that ends while the frequency still drifts fails} -body {
     set folder [makeDirectory bandstep_short]
     write_step [file join $folder bandstep_up.dat] up 2.21e9 2.62e9 100e-9 660e-9
