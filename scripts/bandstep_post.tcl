@@ -40,8 +40,7 @@ proc band_settling {time differential pin threshold direction} {
         }
         set settled [lindex $windows [expr {2 * $i}]]
     }
-    set held [expr {[lindex $time end] - $settled}]
-    if {$settled eq "" || $held < $hold_ns * 1e-9} {
+    if {$settled eq "" || [lindex $time end] - $settled < $hold_ns * 1e-9} {
         error [format "record too short: the final %.3f MHz was not held for %.0f ns" [expr {$final / 1e6}] $hold_ns]
     }
     return [list [expr {$settled - $edge}] $before $final $drift]

@@ -531,8 +531,11 @@ test bandstep-wrong-edge {an up record with a falling pin fails} -body {
 } -returnCodes error -match glob -result {no rising edge*}
 
 test bandstep-garbled {the script exits non-zero on garbled records} -body {
+    set folder [makeDirectory bandstep_garbled]
+    file copy -force [file join $cases bandstep_cut_row.dat] [file join $folder bandstep_up.dat]
+    file copy -force [file join $cases bandstep_bad_number.dat] [file join $folder bandstep_down.dat]
     set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) [file join $cases bandstep_garbled]
+    set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) 1.8
     try {
         exec tclsh [file join $root scripts bandstep_post.tcl]
