@@ -82,7 +82,7 @@ settling: deps extract
 
 # the datasheet's tables, from the same run folders
 tables:
-	tclsh scripts/datasheet_tables.tcl $(PLOT_RUNS) doc/tables
+	tclsh scripts/datasheet_tables.tcl $(PLOT_RUNS) doc/tables build/settling
 
 clean:
 	rm -rf build

@@ -170,7 +170,26 @@ proc sheet::write {folder name root text} {
     close $channel
 }
 
-proc sheet::main {root folder} {
+# make settling leaves one run folder per corner
+proc sheet::settling {root} {
+    variable corners
+    set rows {}
+    foreach {label name form} {
+        "000 to 111 (ns)" settle_up_ns %.0f
+        "111 to 000 (ns)" settle_down_ns %.0f
+        "band 7, final (MHz)" f_final_up_mhz %.1f
+        "band 0, final (MHz)" f_final_down_mhz %.1f
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [format $form [figure [file join $root $corner spec] bandstep $corner $name]]
+        }
+        lappend rows $row
+    }
+    return [table "Band settling to 0.5 MHz" [linsert $corners 0 Step] $rows]
+}
+
+proc sheet::main {root folder settling} {
     variable corners
     set ranges [band_ranges $root]
     set slopes [kvco $root]
@@ -182,8 +201,6 @@ proc sheet::main {root folder} {
         "frequency pushing (MHz/V)" tail pushing_mhz_per_v %.1f
         "start-up to 90% (ns)" startup t90_ns %.1f
         "bias start (ns)" bias t_start_ns %.1f
-        "band settling, 111 to 000 (ns)" bandstep settle_down_ns %.0f
-        "band settling, 000 to 111 (ns)" bandstep settle_up_ns %.0f
         "supply current, en low (uA)" off idd_off_ua %.3f
         "DC current into vtune (uA)" tune vtune_current_max_ua %.2f
         "ripple at vdd (mVpp)" tune ripple_max_mv %.1f
@@ -194,6 +211,7 @@ proc sheet::main {root folder} {
     }]
     set summary [table "Figures by corner" [linsert $corners 0 Figure] $rows]
     set model [agreement $root]
+    set steps [settling $settling]
 
     # every table is built before any file is written
     file mkdir $folder
@@ -201,12 +219,14 @@ proc sheet::main {root folder} {
     write $folder kvco $root $slopes
     write $folder corners $root $summary
     write $folder agreement $root $model
+    write $folder settling $settling $steps
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/vco/spec"}]
     set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/tables"}]
-    if {[catch {sheet::main $root $folder} message]} {
+    set settling [expr {[llength $argv] > 2 ? [lindex $argv 2] : "build/settling"}]
+    if {[catch {sheet::main $root $folder $settling} message]} {
         puts stderr "datasheet tables: $message"
         exit 1
     }

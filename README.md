@@ -116,6 +116,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status, as it does at tt while vtune_current is open. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
 
+`make settling` runs the bandstep bench at the five corners into build/settling, about 10 minutes of one core per corner, because its records are too long for CI. `make tables` then writes the datasheet's tables in `doc/tables/` from the run folders of a whole run and of `make settling`.
+
 `make plots` draws the datasheet figures in `doc/plots/` from the run folders of a whole run (`PLOT_RUNS`, by default build/signoff/vco/spec) and from the drawn core. It is not part of CI, and it installs gnuplot-nox when gnuplot is missing. `doc/plots/README.rst` lists the figures and their sources.
 
 `make layout` draws the core and the bias (build/layout/vco_core.gds, build/layout/vco_bias.gds) and `make extract` adds their joined capacitance-only netlists (build/extracted/). GDS and extraction are built, never committed.
@@ -138,7 +140,7 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | off | en low, band codes 000 and 111, transient | idd_off_ua |
 | startup | en rising with the supply up, growth from seeded tank noise | t90_ns |
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V | change_pct, tail_ma, f_1v62_mhz, f_1v80_mhz, f_1v98_mhz, pushing_mhz_per_v |
-| bandstep | band code stepped 000 to 111 and 111 to 000 while oscillating, vtune 0.9 V | settle_up_ns, settle_down_ns, settle_max_ns, f_final_up_mhz, f_final_down_mhz |
+| bandstep | band code stepped 000 to 111 and 111 to 000 while oscillating, vtune 0.9 V (no row; run outside CI by `make settling`) | settle_up_ns, settle_down_ns, settle_max_ns, f_final_up_mhz, f_final_down_mhz |
 | bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
 | enable | the bias alone with the core's loads as kit devices, en rising with the supply up (signoff/vco_bias.toml) | t_start_ns, ibias_ua |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
