@@ -149,7 +149,7 @@ Layout
 
    vco_core as drawn by ``layout/vco_core.tcl``: decoupling, bank, varactors and gm cell stacked about the tank axis, with the tank bus on metal5.
 
-The pins are on the left edge of the core. outp and outn leave on metal5 for the inductor.
+The drawn core is 259 x 459 um and the drawn bias 65 x 174 um. outp and outn are pinned on metal5 at the top edge of the core (x from -16 to -6 um and from 6 to 16 um about the tank axis), where the inductor attaches. vdd and vss are metal3 straps along both sides, pinned at the bottom left corner, and the other pins reach the core's left edge on metal2.
 
 Sources
 -------
