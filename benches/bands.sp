@@ -5,7 +5,7 @@ bands: every band at both ends of the tuning range
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) vsup#branch @rtune[i]
+save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch
 * band 0 switch, for its gate-drain voltage
 save v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xcell1.left) v(xdut.xcore.xbank.xcell1.right)
 foreach bit2 0 1
@@ -19,13 +19,18 @@ foreach bit2 0 1
         alterparam b2 = $bit2
         alterparam vt = $vt
         reset
+        * dc vtune current from the operating point, because the varactors still
+        * move charge through the source as the swing settles at the end of the run
+        op
+        let dc_current = -vtsrc#branch
+        set tune_current = "$&dc_current"
         tran 4p 80n 65n 4p
         let vd = v(outp) - v(outn)
         let isup = vsup#branch
         let left = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.left))
         let right = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.right))
         let stress = (left + right + abs(left - right)) / 2
-        let leak = @rtune[i]
+        let leak = 0 * vd + $tune_current
         wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd) leak
         echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
       end

@@ -5,7 +5,7 @@ edges: lowest point of band 0 and highest point of band 7
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) vsup#branch @rtune[i]
+save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch
 save v(xdut.xcore.xvar.gate1p) v(xdut.xcore.xvar.chan1p) v(xdut.xcore.xvar.gate1n) v(xdut.xcore.xvar.chan1n) v(xdut.xcore.xvar.gate2p) v(xdut.xcore.xvar.chan2p) v(xdut.xcore.xvar.gate2n) v(xdut.xcore.xvar.chan2n) v(xdut.xcore.xvar.gate3p) v(xdut.xcore.xvar.chan3p) v(xdut.xcore.xvar.gate3n) v(xdut.xcore.xvar.chan3n) v(xdut.xcore.xvar.gate4p) v(xdut.xcore.xvar.chan4p) v(xdut.xcore.xvar.gate4n) v(xdut.xcore.xvar.chan4n) v(xdut.xcore.xvar.gate5p) v(xdut.xcore.xvar.chan5p) v(xdut.xcore.xvar.gate5n) v(xdut.xcore.xvar.chan5n) v(xdut.xcore.xvar.gate6p) v(xdut.xcore.xvar.chan6p) v(xdut.xcore.xvar.gate6n) v(xdut.xcore.xvar.chan6n) v(xdut.xcore.xvar.gate7p) v(xdut.xcore.xvar.chan7p) v(xdut.xcore.xvar.gate7n) v(xdut.xcore.xvar.chan7n)
 foreach band 0 7
   if $band = 7
@@ -21,6 +21,11 @@ foreach band 0 7
   end
   alterparam vt = $tune
   reset
+  * dc vtune current from the operating point, because the varactors still
+  * move charge through the source as the swing settles at the end of the run
+  op
+  let dc_current = -vtsrc#branch
+  set tune_current = "$&dc_current"
   tran 4p 80n 65n 4p
   let vd = v(outp) - v(outn)
   let isup = vsup#branch
@@ -29,7 +34,7 @@ foreach band 0 7
     let across = abs(v(xdut.xcore.xvar.gate{$unit}) - v(xdut.xcore.xvar.chan{$unit}))
     let oxide = (oxide + across + abs(oxide - across)) / 2
   end
-  let leak = @rtune[i]
+  let leak = 0 * vd + $tune_current
   wrdata edges_{$band}.dat vd isup oxide v(vdd) leak
   echo "$band $tune edges_{$band}.dat" >> points.txt
 end
