@@ -50,7 +50,7 @@ unit: model-check
 model-check:
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	mkdir -p build/model
-	iverilog -g2012 -o build/model/vco_model_tb.vvp tests/cases/vco_fit_known.sv model/vco_model.sv model/vco_meter.sv model/vco_model_tb.sv
+	iverilog -g2012 -o build/model/vco_model_tb.vvp tests/cases/vco_fit_known.sv model/vco.sv model/vco_meter.sv model/vco_model_tb.sv
 	vvp -n build/model/vco_model_tb.vvp
 
 signoff:

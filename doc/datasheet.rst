@@ -106,7 +106,7 @@ The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic 
 Real-number model
 -----------------
 
-``model/vco_model.sv`` is a real-number SystemVerilog model of the whole VCO for synthesizer simulations. It runs in Icarus Verilog (``iverilog -g2012``) with the package ``vco_fit``, which holds its tables and is written for each corner by the model bench from block runs of the extracted core, the bias and the inductor.
+``model/vco.sv`` is a real-number SystemVerilog model of the whole VCO for synthesizer simulations. It runs in Icarus Verilog (``iverilog -g2012``) with the package ``vco_fit``, which holds its tables and is written for each corner by the model bench from block runs of the extracted core, the bias and the inductor.
 
 .. list-table::
    :header-rows: 1

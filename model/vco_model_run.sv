@@ -8,7 +8,7 @@ module vco_model_run;
   real vdd = vco_fit::VDD_FIT;
   real outp, outn, amplitude, frequency, differential;
 
-  vco_model dut (.en, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency);
+  vco dut (.en, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency);
   assign differential = outp - outn;
   vco_meter meter (.signal(differential));
 

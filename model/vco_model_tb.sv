@@ -15,8 +15,8 @@ module vco_model_tb;
   int passed = 0;
   int failed = 0;
 
-  vco_model dut (.en, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency);
-  vco_model #(.R_SERIES(0.0)) lossless (.en, .band, .vtune, .vdd, .outp(outp_lossless), .outn(outn_lossless),
+  vco dut (.en, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency);
+  vco #(.R_SERIES(0.0)) lossless (.en, .band, .vtune, .vdd, .outp(outp_lossless), .outn(outn_lossless),
                                         .amplitude(amplitude_lossless), .frequency(frequency_lossless));
   assign differential = outp - outn;
   assign differential_lossless = outp_lossless - outn_lossless;

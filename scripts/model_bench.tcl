@@ -267,7 +267,7 @@ proc bench::run {folder corner vdd temperature} {
         }
     }
     close $channel
-    set sources [list [file join $folder vco_fit.sv] {*}[lmap name {vco_model vco_meter vco_model_run} {file join $root model $name.sv}]]
+    set sources [list [file join $folder vco_fit.sv] {*}[lmap name {vco vco_meter vco_model_run} {file join $root model $name.sv}]]
     exec iverilog -g2012 -o [file join $folder model.vvp] {*}$sources 2>@1
     exec sh -c "cd '$folder' && vvp -n model.vvp > model.log 2>&1"
     set model {}

@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-module vco_model #(
+module vco #(
   parameter real L_DIFF = vco_fit::L_DIFF,
   parameter real R_SERIES = vco_fit::R_SERIES,
   parameter real STEP_PS = 10.0,

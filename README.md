@@ -151,6 +151,6 @@ The tune, bands, rails, edges, startup and bandstep benches feed vdd through 1 o
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points.
 
-The real-number model is `model/vco_model.sv`, with a frequency meter and the model bench's runner beside it. `make model-check` runs its own self-checking Icarus bench on the known-answer tables of `tests/cases/vco_fit_known.sv`; `make test` includes it.
+The real-number model is `model/vco.sv`, with a frequency meter and the model bench's runner beside it. `make model-check` runs its own self-checking Icarus bench on the known-answer tables of `tests/cases/vco_fit_known.sv`; `make test` includes it.
 
 Documents: `doc/datasheet.rst` (the datasheet, with its figures in `doc/plots/` and its tables in `doc/tables/`, made by `make plots` and `make tables` from a whole run), `doc/design_review.rst` (the reviews of the plan and of its changes), `doc/design_notes.rst` (design failures, their causes and fixes, the crossing table, the layout and its extraction, the sizing runs and the phase-noise estimate).
