@@ -196,7 +196,9 @@ proc sheet::main {root folder settling} {
     set rows [swing $root]
     lappend rows {*}[figures $root {
         "supply current, worst point (mA)" tune idd_max_ma %.2f
-        "tail current at 1.80 V (mA)" tail tail_ma %.2f
+        "tail current at 1.62 V (mA)" tail tail_1v62_ma %.3f
+        "tail current at 1.80 V (mA)" tail tail_ma %.3f
+        "tail current at 1.98 V (mA)" tail tail_1v98_ma %.3f
         "tail change over 1.62 to 1.98 V (%)" tail change_pct %.2f
         "frequency pushing (MHz/V)" tail pushing_mhz_per_v %.1f
         "start-up to 90% (ns)" startup t90_ns %.1f

@@ -27,8 +27,10 @@ proc print_tail {folder} {
     puts [format "tail_ma = %.4f" [expr {$nominal * 1e3}]]
     puts [format "change_pct = %.3f" [expr {100.0 * $spread / $nominal}]]
 
-    foreach supply $supplies frequency $frequencies {
-        puts [format "f_%s_mhz = %.3f" [string map {. v} [format %.2f $supply]] [expr {$frequency / 1e6}]]
+    foreach supply $supplies value $currents frequency $frequencies {
+        set step [string map {. v} [format %.2f $supply]]
+        puts [format "tail_%s_ma = %.4f" $step [expr {$value * 1e3}]]
+        puts [format "f_%s_mhz = %.3f" $step [expr {$frequency / 1e6}]]
     }
     set pushing [expr {([lindex $frequencies end] - [lindex $frequencies 0]) / ([lindex $supplies end] - [lindex $supplies 0]) / 1e6}]
     puts [format "pushing_mhz_per_v = %.3f" $pushing]

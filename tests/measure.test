@@ -279,6 +279,24 @@ test tail-change {1.9, 2.0 and 2.1 mA over the steps is a 10% change} -body {
     near $value 10.0 0.01
 } -result 1
 
+test tail-steps {the low and high steps are printed in their own order} -body {
+    set folder [makeDirectory tail_steps]
+    set time {}
+    set differential {}
+    set current {}
+    for {set i 0} {$i <= 3600} {incr i} {
+        set t [expr {$i * 50e-12}]
+        lappend time $t
+        lappend differential [expr {0.5 * sin(2 * acos(-1) * 2.4e9 * $t)}]
+        lappend current [expr {$t < 60.5e-9 ? 2.1e-3 : ($t < 120.5e-9 ? 2.0e-3 : 1.8e-3)}]
+    }
+    write_columns [file join $folder tail.dat] $time $differential $current
+    set text [capture_output print_tail $folder]
+    regexp {tail_1v62_ma = ([0-9.]+)} $text -> low
+    regexp {tail_1v98_ma = ([0-9.]+)} $text -> high
+    list [near $low 2.1 0.001] [near $high 1.8 0.001]
+} -result {1 1}
+
 test bias-start {power-up with tau 10 ns and enable with tau 20 ns: t_start is 46 ns} -body {
     set folder [makeDirectory bias_start]
     set time {}
