@@ -105,13 +105,19 @@ xsf vss vtune feed feed sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.
 * tuning range, so the low-end oxide stays below 1.98 v at the largest swing
 xcl vss istr feed feed sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* clamped tuning node for the mid pairs, whose gates sit at vss
-* a railed vtune would put its whole value on their oxide. the mid pairs are
-* flat in inversion where the clamp acts, but its knee follows the pfet and
-* nfet thresholds: near 1.45 v at ff_cold and near 1.1 v at ff_hot, where
-* vtune feeds it a few ua through xrs inside the tuning range.
-xrs vtune tclamp vss sky130_fd_pr__res_high_po w=0.35 l=100
-xct vss istr tclamp tclamp sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clamped tuning node for the mid pairs
+* their gates sit near vss, where a railed vtune would put its whole value on
+* the oxide. the native follower passes vtune up to about 1.45 v (ff_cold) to
+* 1.5 v (ss_cold) and then stops, and vtune only feeds the few tens of na of
+* the sink. its negative vgs rises with temperature and offsets the fall of
+* the pfet threshold in hold.
+xpass vtune hold tclamp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink1 tclamp istr sinkmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsink2 sinkmid istr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* follower gate at istr plus a pfet vgs, about 0.15 ua
+xhsrc hold mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold vss istr hold hold sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bias decoupling
 xdfeed feed vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

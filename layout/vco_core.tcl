@@ -455,6 +455,32 @@ proc stub {x1 x2 from track} {
     rect via1 [expr {$xc - 0.13}] [expr {$y - 0.15}] [expr {$xc + 0.13}] [expr {$y + 0.15}]
 }
 
+# tied pfet, drain to vss and gate to istr
+# the gates alternate sides at this length, so a metal2 loop on the left joins them
+proc place_tied {cell name x y} {
+    place $cell $name $x $y
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * 0.365}]
+        set outer [expr {$x + $side * 1.165}]
+        rect metal1 [expr {min($inner, $outer)}] [expr {$y - 1.86}] [expr {max($inner, $outer)}] [expr {$y + 1.86}]
+        set ring [expr {$x + $side * 1.05}]
+        rect mcon [expr {$ring - 0.085}] [expr {$y - 1.8}] [expr {$ring + 0.085}] [expr {$y + 1.8}]
+    }
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.5}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.4}] [expr {$x + 0.13}] [expr {$y + 0.4}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 2.1}] [expr {$y + 0.4}]
+    rect via1 [expr {$x + 1.77}] [expr {$y - 0.4}] [expr {$x + 2.03}] [expr {$y + 0.4}]
+    stub [expr {$x + 1.75}] [expr {$x + 2.05}] [expr {$y + 0.5}] vss
+    stub [expr {$x - 0.385}] [expr {$x - 0.095}] [expr {$y - 2.205}] istr
+    rect via1 [expr {$x - 0.37}] [expr {$y - 2.7}] [expr {$x - 0.11}] [expr {$y - 2.44}]
+    rect metal1 [expr {$x + 0.05}] [expr {$y + 2.205}] [expr {$x + 0.43}] [expr {$y + 2.7}]
+    rect via1 [expr {$x + 0.11}] [expr {$y + 2.3}] [expr {$x + 0.37}] [expr {$y + 2.6}]
+    set loop [expr {$x - 1.9}]
+    rect metal2 $loop [expr {$y + 2.25}] [expr {$x + 0.43}] [expr {$y + 2.65}]
+    rect metal2 $loop [expr {$y - 2.75}] [expr {$loop + 0.4}] [expr {$y + 2.65}]
+    rect metal2 $loop [expr {$y - 2.75}] [expr {$x - 0.07}] [expr {$y - 2.35}]
+}
+
 # gate ring and channel sheet of every unit, for probe labels in the core
 proc probes {} {
     set result {}
@@ -620,13 +646,15 @@ proc draw_var {} {
     rect metal1 [lindex [dict get $heads xrd] 1] [expr {$string_y - 0.1}] \
         [lindex [dict get $heads xrc] 0] [expr {$string_y + 0.1}]
 
-    # feed mirror, follower and clamp
+    # feed mirror, follower, clamps and tuning hold
     set row_y 191.0
     set nmos [device sky130_fd_pr__nfet_01v8 w 5 nf 2 l 0.5 botc 0]
     set pmos [device sky130_fd_pr__pfet_01v8 w 4 nf 2 l 0.5 botc 0]
     set follower [device sky130_fd_pr__pfet_01v8_lvt w 2 nf 2 l 0.5 botc 0]
     set clamp [device sky130_fd_pr__pfet_01v8 w 4 nf 2 l 0.15]
-    set tune_clamp [device sky130_fd_pr__pfet_01v8 w 2 nf 1 l 0.15]
+    set hold_source [device sky130_fd_pr__pfet_01v8 w 1 nf 1 l 2 viagr 100]
+    set native [device sky130_fd_pr__nfet_03v3_nvt w 4 nf 1 l 0.5 botc 0 viagl 100]
+    set sink [device sky130_fd_pr__nfet_01v8 w 0.42 nf 1 l 16 botc 0 viagb 100]
     load vco_var
     foreach {name cell x strip_low pad_low source drain gate} [list \
         xmd $nmos -68 -2.655 2.505 vss istr istr \
@@ -653,56 +681,59 @@ proc draw_var {} {
         stub [expr {$x + 1.8}] [expr {$x + 2.1}] [expr {$pad_y + 0.48}] $gate
     }
 
-    # clamp gates alternate sides at this length
-    set x -28.0
-    place $clamp xcl $x $row_y
-    foreach side {-1 1} {
-        set inner [expr {$x + $side * 0.365}]
-        set outer [expr {$x + $side * 1.165}]
-        rect metal1 [expr {min($inner, $outer)}] [expr {$row_y - 1.86}] [expr {max($inner, $outer)}] [expr {$row_y + 1.86}]
-        set ring [expr {$x + $side * 1.05}]
-        rect mcon [expr {$ring - 0.085}] [expr {$row_y - 1.8}] [expr {$ring + 0.085}] [expr {$row_y + 1.8}]
-    }
-    stub [expr {$x - 1.165}] [expr {$x - 0.865}] [expr {$row_y - 1.86}] feed
-    rect metal1 [expr {$x - 0.15}] [expr {$row_y - 0.5}] [expr {$x + 0.15}] [expr {$row_y + 0.5}]
-    rect via1 [expr {$x - 0.13}] [expr {$row_y - 0.4}] [expr {$x + 0.13}] [expr {$row_y + 0.4}]
-    rect metal2 [expr {$x - 0.2}] [expr {$row_y - 0.4}] [expr {$x + 2.1}] [expr {$row_y + 0.4}]
-    rect via1 [expr {$x + 1.77}] [expr {$row_y - 0.4}] [expr {$x + 2.03}] [expr {$row_y + 0.4}]
-    stub [expr {$x + 1.75}] [expr {$x + 2.05}] [expr {$row_y + 0.5}] vss
-    stub [expr {$x - 0.385}] [expr {$x - 0.095}] [expr {$row_y - 2.205}] istr
-    rect via1 [expr {$x - 0.37}] [expr {$row_y - 2.7}] [expr {$x - 0.11}] [expr {$row_y - 2.44}]
-    rect metal1 [expr {$x + 0.05}] [expr {$row_y + 2.205}] [expr {$x + 0.43}] [expr {$row_y + 2.7}]
-    rect via1 [expr {$x + 0.11}] [expr {$row_y + 2.3}] [expr {$x + 0.37}] [expr {$row_y + 2.6}]
-    rect metal2 -29.9 [expr {$row_y + 2.25}] [expr {$x + 0.43}] [expr {$row_y + 2.65}]
-    rect metal2 -29.9 [expr {$row_y - 2.75}] -29.5 [expr {$row_y + 2.65}]
-    rect metal2 -29.9 [expr {$row_y - 2.75}] [expr {$x - 0.07}] [expr {$row_y - 2.35}]
+    # clamp and hold pfets, each in a well tied to its outer strips
+    place_tied $clamp xcl -28.0 $row_y
+    stub -29.165 -28.865 [expr {$row_y - 1.86}] feed
+    set hold_x 19.5
+    place_tied $clamp xhold $hold_x $row_y
 
-    # tuning clamp, left strip and well on tclamp
-    set x 19.5
-    place $tune_clamp xct $x $row_y
-    rect metal1 [expr {$x - 0.955}] [expr {$row_y - 1.86}] [expr {$x - 0.635}] [expr {$row_y + 1.86}]
-    rect mcon [expr {$x - 0.875}] [expr {$row_y - 1.8}] [expr {$x - 0.705}] [expr {$row_y + 1.8}]
-    rect metal1 [expr {$x - 0.955}] [expr {$row_y - 0.5}] [expr {$x - 0.105}] [expr {$row_y + 0.5}]
-    stub [expr {$x - 0.955}] [expr {$x - 0.655}] [expr {$row_y - 1.86}] tclamp
-    stub [expr {$x - 0.145}] [expr {$x + 0.145}] [expr {$row_y - 1.3}] istr
-    # the top gate contact is unused; grow its m1 so it meets the minimum area
-    rect metal1 [expr {$x - 0.145}] [expr {$row_y + 1.205}] [expr {$x + 0.145}] [expr {$row_y + 1.6}]
-    rect metal1 [expr {$x + 0.105}] [expr {$row_y - 0.5}] [expr {$x + 0.5}] [expr {$row_y + 0.5}]
-    rect via1 [expr {$x + 0.17}] [expr {$row_y - 0.4}] [expr {$x + 0.43}] [expr {$row_y + 0.4}]
-    rect metal2 [expr {$x + 0.1}] [expr {$row_y - 0.4}] [expr {$x + 1.75}] [expr {$row_y + 0.4}]
-    rect via1 [expr {$x + 1.42}] [expr {$row_y - 0.4}] [expr {$x + 1.68}] [expr {$row_y + 0.4}]
-    stub [expr {$x + 1.4}] [expr {$x + 1.7}] [expr {$row_y + 0.5}] vss
+    # hold net on metal2 above the bias rows
+    set hold_y 194.8
+    set pass_x 64.6
+    set x [expr {$hold_x - 1.015}]
+    rect metal1 [expr {$x - 0.15}] [expr {$row_y + 1.86}] [expr {$x + 0.15}] [expr {$hold_y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$hold_y - 0.15}] [expr {$x + 0.13}] [expr {$hold_y + 0.15}]
+    rect metal2 [expr {$x - 0.2}] [expr {$hold_y - 0.2}] [expr {$pass_x + 0.2}] [expr {$hold_y + 0.2}]
 
-    # tclamp series resistor in the left margin
-    set series [device sky130_fd_pr__res_high_po_0p35 l 100]
-    load vco_var
-    set x -60.0
-    set y 118.0
-    set bus_x [dict get $buses tclamp]
-    place $series xrs $x $y
-    stub [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$y + 51.0}] vtune
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 51.25}] [expr {$bus_x + 0.4}] [expr {$y - 50.75}]
-    rect via1 [expr {$bus_x - 0.13}] [expr {$y - 51.15}] [expr {$bus_x + 0.13}] [expr {$y - 50.85}]
+    # hold source, well and source on vdd
+    set x 38.0
+    place $hold_source xhsrc $x $row_y
+    rect metal1 [expr {$x + 1.03}] [expr {$row_y - 0.4}] [expr {$x + 1.83}] [expr {$row_y + 0.4}]
+    stub [expr {$x + 1.55}] [expr {$x + 1.85}] [expr {$row_y - 1.2}] vdd
+    stub [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$row_y - 0.8}] mirror
+    rect metal1 [expr {$x - 1.3}] [expr {$row_y - 0.5}] [expr {$x - 1.0}] [expr {$row_y + 0.5}]
+    rect via1 [expr {$x - 1.28}] [expr {$row_y - 0.15}] [expr {$x - 1.02}] [expr {$row_y + 0.15}]
+    rect metal2 [expr {$x - 1.4}] [expr {$row_y - 0.25}] [expr {$x - 0.9}] [expr {$hold_y + 0.2}]
+
+    # native follower, ring on vss
+    set x $pass_x
+    set y 191.5
+    place $native xpass $x $y
+    stub [expr {$x - 1.21}] [expr {$x - 0.91}] [expr {$y - 2.5}] vss
+    stub [expr {$x - 0.55}] [expr {$x - 0.25}] [expr {$y - 2.0}] tclamp
+    stub [expr {$x + 0.28}] [expr {$x + 0.58}] [expr {$y - 2.0}] vtune
+    rect metal1 [expr {$x - 0.15}] [expr {$y + 2.0}] [expr {$x + 0.15}] [expr {$y + 2.8}]
+    rect via1 [expr {$x - 0.13}] [expr {$y + 2.35}] [expr {$x + 0.13}] [expr {$y + 2.65}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y + 2.25}] [expr {$x + 0.2}] [expr {$hold_y + 0.2}]
+
+    # long-channel sink, upright, gates facing each other
+    set y 198.5
+    set x1 58.3
+    set x2 61.3
+    place $sink xsink1 $x1 $y 90
+    place $sink xsink2 $x2 $y 270
+    stub [expr {$x1 - 0.99}] [expr {$x1 - 0.69}] [expr {$y - 8.5}] vss
+    stub [expr {$x1 - 0.365}] [expr {$x1 + 0.055}] [expr {$y - 8.03}] tclamp
+    stub [expr {$x2 - 0.055}] [expr {$x2 + 0.365}] [expr {$y - 8.03}] vss
+    stub [expr {$x2 + 0.69}] [expr {$x2 + 0.99}] [expr {$y - 8.5}] vss
+    rect metal1 [expr {$x1 + 0.215}] [expr {$y - 9.8}] [expr {$x1 + 0.445}] [expr {$y - 7.9}]
+    rect metal1 [expr {$x2 - 0.445}] [expr {$y - 9.8}] [expr {$x2 - 0.215}] [expr {$y - 7.9}]
+    rect metal1 [expr {$x1 + 0.215}] [expr {$y - 9.8}] [expr {$x2 - 0.215}] [expr {$y - 9.5}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    stub [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$y - 9.65}] istr
+    rect metal1 [expr {$x1 - 0.365}] [expr {$y + 8.0}] [expr {$x1 + 0.055}] [expr {$y + 9.4}]
+    rect metal1 [expr {$x2 - 0.055}] [expr {$y + 8.0}] [expr {$x2 + 0.365}] [expr {$y + 9.4}]
+    rect metal1 [expr {$x1 - 0.365}] [expr {$y + 9.1}] [expr {$x2 + 0.365}] [expr {$y + 9.4}]
 
     # bias decoupling, bottom plates to vss
     set decap [device sky130_fd_pr__cap_mim_m3_1 w 15 l 15]
