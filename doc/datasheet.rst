@@ -96,7 +96,7 @@ The swing is differential, peak to peak, across the tune bench's points. The sup
 
    Differential envelope after en at the five corners, band 0, vtune 0.9 V.
 
-A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide_rails). Above about 1.1 V at hot corners the clamp of the mid varactor pairs conducts, so a few uA flow into vtune. That figure misses the project's row vtune_current (at most 0.1 uA) and is listed as open.
+A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide_rails). vtune drives only gates and the drain of the mid pairs' clamp follower, whose sink takes a few tens of nA, so the DC current into vtune stays below 0.1 uA over the tuning range (row vtune_current). It is taken from the operating point of each tune point.
 
 Phase noise
 -----------

@@ -107,7 +107,9 @@ Repairs after the first landing
 
 The crossing row stays unmet and listed. Closing it needs about 8% more tail current at that corner, which at the typical corner would pass the 4.5 mA of supply_current (4.32 mA now).
 
-**Railed vtune.** With vtune at 1.98 V the mid varactor pairs, whose gates sit at vss, reached 2.47 V of oxide voltage at ff_cold (``signoff sim signoff/vco.toml rails --corner ff_cold``, schematic). Their channels now come from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. A fault hunt then showed that the rails bench's 10 kOhm source let the clamp hold vtune 60 mV below the rail and that the high-end pairs reached 1.9815 V at a true rail. The bench now drives vtune through 10 ohm, and tap5 was raised from about 0.50 to 0.56 V by the string's ratio (xra 9.36 um, xrb 26.27 um), which gave 1.957 V at ff_cold on the extracted core. The first whole run after that read 1.985 V at ss_cold, where vtune at 1.62 V stays below the clamp's knee and the mid pairs take the whole rail plus a third of the swing. The mid pairs' gates now sit at tap1, about 40 mV from a split of the string's bottom resistor (xrc 27.63 um, xrd 3.6 um). A first try at about 0.1 V gave 1.871 V at ss_cold but raised the KVCO ratio to 2.81 there; at 40 mV the rails bench reads 1.935 V at ss_cold and 1.939 V at ff_cold, and the tune bench 1.92 and 2.00 for the KVCO ratios at ss_cold and 2.37 and 2.28 at ff_cold (``signoff sim signoff/vco.toml rails`` and ``tune``, extracted core). The clamp's knee falls with temperature (about 1.45 V at ff_cold, 1.1 V at ff_hot), so inside the tuning range vtune feeds it up to about 4 uA at ff_hot. That figure is the row vtune_current and is listed as unmet.
+**Railed vtune.** With vtune at 1.98 V the mid varactor pairs, whose gates sit at vss, reached 2.47 V of oxide voltage at ff_cold (``signoff sim signoff/vco.toml rails --corner ff_cold``, schematic). Their channels now come from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. A fault hunt then showed that the rails bench's 10 kOhm source let the clamp hold vtune 60 mV below the rail and that the high-end pairs reached 1.9815 V at a true rail. The bench now drives vtune through 10 ohm, and tap5 was raised from about 0.50 to 0.56 V by the string's ratio (xra 9.36 um, xrb 26.27 um), which gave 1.957 V at ff_cold on the extracted core. The first whole run after that read 1.985 V at ss_cold, where vtune at 1.62 V stays below the clamp's knee and the mid pairs take the whole rail plus a third of the swing. The mid pairs' gates now sit at tap1, about 40 mV from a split of the string's bottom resistor (xrc 27.63 um, xrd 3.6 um). A first try at about 0.1 V gave 1.871 V at ss_cold but raised the KVCO ratio to 2.81 there; at 40 mV the rails bench reads 1.935 V at ss_cold and 1.939 V at ff_cold, and the tune bench 1.92 and 2.00 for the KVCO ratios at ss_cold and 2.37 and 2.28 at ff_cold (``signoff sim signoff/vco.toml rails`` and ``tune``, extracted core). The clamp's knee fell with temperature (about 1.45 V at ff_cold, 1.1 V at ff_hot), so inside the tuning range vtune fed it up to 4.11 uA at ff_hot (row vtune_current, at most 0.1 uA).
+
+**Tuning current.** A clamp that conducts from vtune cannot hold its knee above 1.4 V at ff_hot and below about 1.45 V at ff_cold, because a threshold-referenced knee falls about 3 mV/K. A series resistor large enough for 0.1 uA (about 4 MOhm of res_high_po) would put a pole near 20 kHz into the mid pairs' tuning path. tclamp now comes from a native nfet_03v3_nvt follower (xpass) whose drain is vtune and whose gate is the hold node, istr plus the gate-source voltage of a pfet at about 0.15 uA. Two 16 um long nfets on istr sink a few tens of nA from tclamp, and that is all the current vtune supplies. The follower passes vtune in triode up to the clamp level and stops there. Its negative gate-source voltage at the sink current rises with temperature and offsets part of the fall of the pfet threshold in hold. In a DC sweep of the schematic (scratch deck, vtune 0.4 to 1.98 V) tclamp stops at 1.43 V at ff_cold and 1.51 V at ss_cold, and at vtune 1.4 V it reads 1.24 V at ff_hot against 1.08 V with the resistor clamp. On the extracted core the tune bench reads 0.022 uA at tt, 0.019 uA at ss_cold and 0.030 uA at ff_hot, with KVCO ratios of 1.38 and 1.43 at tt, 2.37 and 2.32 at ss_cold and 1.79 and 1.74 at ff_hot, and the rails bench 1.922 V of oxide voltage at ss_cold, 1.939 V at ff_cold and 1.881 V at ff_hot (``signoff sim signoff/vco.toml tune`` and ``rails`` at those corners). The tune bench takes the DC current from the operating point before each transient, because the run's average still holds the charge that the varactors take through the 10 kOhm source and the 10 pF of the loop filter, whose time constant is 100 ns.
 
 **Disabled current.** With en low and band code 111 the plate dividers drew 14 uA at tt. Each bit's input inverter is now a nand with en. The off bench reads 2.6 nA at tt and 0.51 uA at ff_hot on the schematic (``signoff sim signoff/vco.toml off``), where the leakage of the large lvt devices sets it.
 

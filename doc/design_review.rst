@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R5
      - A railed vtune overstressed the varactors: 2.29 V at ff_cold and 2.19 V at tt with vtune at 1.8 V, 2.47 V at ff_cold with vtune at 1.98 V. The mid pairs have their gates at vss and their channels on vtune.
      - serious
-     - The mid pairs' channels are fed from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. The mid pairs are flat in inversion where the clamp acts.
-     - rails (rows varactor_oxide_rails and rails_settled, every corner)
+     - The mid pairs' channels are fed from tclamp, which a native nfet_03v3_nvt follower from vtune holds below about 1.5 V. The mid pairs are flat in inversion where the clamp acts. A first clamp, a 100 um res_high_po from vtune with a pfet to the string's diode node, drew up to 4.11 uA from vtune inside the tuning range at ff_hot and was replaced.
+     - rails (rows varactor_oxide_rails and rails_settled, every corner); tune (row vtune_current, every corner)
    * - R6
      - With en low and band code 111 the bank's plate dividers drew 14 uA at tt.
      - minor
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R9
      - The clamp of the mid pairs' tuning node conducts inside the tuning range at hot corners: at ff_hot vtune draws 3.45 uA at 1.4 V and the clamped node sits 0.32 V below vtune. The plan's pin table has no DC current in vtune.
      - serious
-     - None yet. The clamp's knee follows the thresholds (about -3 mV/K) while the oxide limit at ff_cold needs it near 1.45 V, so no threshold-referenced clamp serves both. A buffered clamp is the next attempt. The figure is a row and stands in the pending list.
-     - tune (row vtune_current, pending)
+     - The clamp's knee follows the thresholds (about -3 mV/K) while the oxide limit at ff_cold needs it near 1.45 V, so no clamp that conducts from vtune serves both. tclamp is now the source of a native nfet_03v3_nvt follower whose drain is vtune, with a long-channel sink of a few tens of nA. The tune bench takes the DC current from the operating point.
+     - tune (row vtune_current, every corner); rails (varactor_oxide_rails)
    * - R10
      - The rails bench fed vtune through 10 kOhm, so the clamp's current held vtune 60 mV below the rail. With vtune truly at 1.98 V the high-end pairs reached 1.9815 V at ff_cold.
      - serious

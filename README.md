@@ -87,7 +87,7 @@ The CI run took 11.3 minutes on 8 cores and about 75 core-minutes in all.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for core and bias, fed through up to 1 ohm and 1 nH; the core carries about 20 pF of decoupling |
 | en | input | CMOS level | high runs the bias and the core; low leaves only leakage, the bank's plate dividers included |
-| vtune | input | 0.4 to 1.4 V, 0 to vdd safe | fine tuning from the loop filter, KVCO negative; a railed vtune overstresses no varactor, but up to 4 uA flows in above about 1.1 V at hot corners (listed) |
+| vtune | input | 0.4 to 1.4 V, 0 to vdd safe | fine tuning from the loop filter, KVCO negative; a railed vtune overstresses no varactor, and the DC input current stays below 0.1 uA |
 | band0, band1, band2 | input | CMOS level, static | band 0 (000) is the lowest frequency, band 7 (111) the highest |
 | outp, outn | output | | tank nodes, each to be loaded by about 40 fF of divider input |
 
@@ -101,7 +101,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. vco_core and vco_bi
 | vco_ind | lumped distributed-capacitance model of the centre-tapped inductor, never drawn |
 | vco_core | vco_gm, vco_var, vco_bank and about 20 pF of supply decoupling; drawn |
 | vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail and its reference |
-| vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and clamped mid-pair feed |
+| vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and a native-follower clamp for the mid pairs |
 | vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches, drivers gated by en, and plate dividers |
 | vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current; drawn |
 
@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make sim` | the main job: draws and extracts the core, runs the tune bench at the typical corner into build/sim and prints its figures and a table of its points |
 | `make test` | everything CI runs: the layout and its extraction, the script tests, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status, as it does at tt while vtune_current is open. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
+The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
 
 `make settling` runs the bandstep bench at the five corners into build/settling, about 10 minutes of one core per corner, because its records are too long for CI. `make tables` then writes the datasheet's tables in `doc/tables/` from the run folders of a whole run and of `make settling`.
 
