@@ -3,7 +3,7 @@
 
 The core is a complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver on SKY130. A pfet_01v8_lvt pair and an AC-coupled nfet_01v8_lvt pair on an nfet_01v8 tail drive a tank built around one centre-tapped symmetric inductor of 2.0 nH. Coarse tuning is a 3-bit bank of switched cap_mim_m3_1 units on static band pins, and fine tuning is a set of mirrored inversion-mode pfet_01v8 varactor pairs on vtune. A beta-multiplier bias with its own start-up circuit sets the tail current and the varactors' bias string. The inductor is a lumped model built with the distributed capacitance model. It is not drawn, and the synthesizer's layout supplies it across outp and outn.
 
-Every figure in this datasheet comes from the run named under Sources. vco_core is simulated from its extracted layout (capacitance only), vco_bias and vco_ind from their schematics, unless a table says otherwise.
+Every figure in this datasheet comes from the runs named under Sources. vco_core and vco_bias are simulated from their extracted layouts (capacitance only) and vco_ind, which is not drawn, from its schematic.
 
 Pins
 ----

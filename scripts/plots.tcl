@@ -105,19 +105,6 @@ proc plots::model_markers {folder} {
     return [sorted_curves $markers]
 }
 
-# frequencies in GHz of a tune or bands run folder; an unsettled point stops the plot
-proc plots::bench_curves {folder} {
-    set curves {}
-    foreach row [tune_rows $folder] {
-        lassign $row band tune frequency swing kvco problem
-        if {$frequency eq ""} {
-            error "$folder: band $band at vtune $tune did not settle"
-        }
-        dict lappend curves $band [list $tune [expr {$frequency / 1e9}]]
-    }
-    return [sorted_curves $curves]
-}
-
 proc plots::sorted_curves {curves} {
     set sorted {}
     foreach band [lsort -integer [dict keys $curves]] {
@@ -234,22 +221,12 @@ proc plots::check_size {png} {
 proc plots::frequency_plot {spec corners png} {
     variable band_colors
     variable terminal
-    set model [file join $spec model tt plan.txt]
     set curves_by_corner {}
-    if {[file exists $model]} {
-        foreach {corner supply} $corners {
-            dict set curves_by_corner $corner [model_curves [file join $spec model $corner]]
-        }
-        set markers [model_markers [file join $spec model tt]]
-        set title "Frequency against vtune at tt (model, transistor points as markers)"
-    } else {
-        # until the model bench exists, the bands bench gives two transistor points per band
-        foreach {corner supply} $corners {
-            dict set curves_by_corner $corner [bench_curves [file join $spec bands $corner]]
-        }
-        set markers [dict get $curves_by_corner tt]
-        set title "Frequency against vtune at tt (bands bench, extracted core)"
+    foreach {corner supply} $corners {
+        dict set curves_by_corner $corner [model_curves [file join $spec model $corner]]
     }
+    set markers [model_markers [file join $spec model tt]]
+    set title "Frequency against vtune at tt (model, transistor points as markers)"
     set tt [dict get $curves_by_corner tt]
     set envelope [envelope $curves_by_corner]
 

@@ -17,23 +17,6 @@ proc write_columns {path args} {
     close $channel
 }
 
-# one tune point: a sine of the given frequency and swing, flat side columns
-proc write_point {folder band tune frequency {swing 1.0}} {
-    set time {}
-    set values {}
-    for {set i 0} {$i <= 10000} {incr i} {
-        set t [expr {65e-9 + $i * 2e-12}]
-        lappend time $t
-        lappend values [expr {$swing / 2.0 * sin(2 * acos(-1) * $frequency * $t)}]
-    }
-    set flat [lmap t $time {expr {0.0}}]
-    set name tune_${band}_$tune.dat
-    write_columns [file join $folder $name] $time $values $flat $flat $flat $flat
-    set channel [open [file join $folder points.txt] a]
-    puts $channel "$band $tune $name"
-    close $channel
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -91,14 +74,7 @@ test envelope-missing-point {a corner without one of the points fails} -body {
     plots::envelope {a {0 {{0.4 2.30} {1.4 2.20}}} b {0 {{0.4 2.25}}}}
 } -returnCodes error -result {corner b has no point of band 0 at vtune 1.4}
 
-# stand-in and kvco
-
-test bench-curves-ghz {bench frequencies are given in GHz} -body {
-    set folder [makeDirectory bench_curves]
-    write_point $folder 3 1.4 2.40e9
-    write_point $folder 3 0.4 2.45e9
-    lmap point [dict get [plots::bench_curves $folder] 3] {list [lindex $point 0] [format %.4f [lindex $point 1]]}
-} -result {{0.4 2.4500} {1.4 2.4000}}
+# kvco
 
 test kvco-segments {segment middles and slopes of one band, in MHz/V} -body {
     set rows {{0 0.4 2.45e9 1 {} {}} {0 0.9 2.42e9 1 -60e6 {}} {0 1.4 2.40e9 1 -40e6 {}} {7 0.4 2.70e9 1 {} {}} {7 1.4 2.60e9 1 -100e6 {}}}
