@@ -123,7 +123,7 @@ The oscillating benches use a 4 ps maximum step. The tune deck of ``signoff sim 
 Crossings
 ---------
 
-Each block's shortest bench was run at the crossings of the specification's ranges with ``signoff run signoff/vco_crossings.toml`` (extracted core, vco_bias and vco_ind as schematics). The configuration is kept and runs in CI; the figures below are from the CI run of this revision in a fresh clone. The edges bench runs band 0 at vtune 1.4 V and band 7 at 0.4 V.
+Each block's shortest bench was run at the crossings of the specification's ranges with ``signoff run signoff/vco_crossings.toml`` (extracted core and bias, vco_ind as a schematic). The configuration is kept and runs in CI; the figures below are from the CI run of revision 5cc71ba in a fresh clone. The edges bench runs band 0 at vtune 1.4 V and band 7 at 0.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -138,70 +138,70 @@ Each block's shortest bench was run at the crossings of the specification's rang
      - Tail change
    * - ss, 1.98 V, -40 C, rc high
      - 2.149 GHz, 1.99 Vpp
-     - 2.694 GHz, 2.67 Vpp
-     - 1.75 V
-     - 0.83 uA
-     - 48.7 ns
+     - 2.695 GHz, 2.67 Vpp
+     - 1.77 V
+     - 0.019 uA
+     - 74.1 ns
      - 1.645
-     - 1.80%
+     - 2.34%
    * - ff, 1.62 V, 85 C, rc low
-     - 2.203 GHz, 2.11 Vpp
-     - 2.630 GHz, 2.56 Vpp
-     - 1.36 V
-     - 3.69 uA
-     - 38.6 ns
+     - 2.199 GHz, 2.11 Vpp
+     - 2.628 GHz, 2.56 Vpp
+     - 1.49 V
+     - 0.029 uA
+     - 61.3 ns
      - 1.645
-     - 3.74%
+     - 4.99%
    * - ff, 1.98 V, -40 C, rc high
-     - 2.118 GHz, 1.84 Vpp
+     - 2.116 GHz, 1.84 Vpp
      - 2.658 GHz, 2.46 Vpp
-     - 1.61 V
-     - 0.65 uA
-     - 48.6 ns
+     - 1.67 V
+     - 0.028 uA
+     - 68.5 ns
      - 1.645
-     - 0.75%
+     - 1.38%
    * - ff, 1.98 V, 85 C, rc high
-     - 2.058 GHz, **0.743 Vpp**
-     - 2.625 GHz, 1.52 Vpp
-     - 1.14 V
-     - 2.74 uA
-     - 53.8 ns
+     - 2.053 GHz, **0.735 Vpp**
+     - 2.624 GHz, 1.52 Vpp
+     - 1.31 V
+     - 0.022 uA
+     - 78.3 ns
      - 1.645
-     - 1.67%
+     - 2.77%
    * - ss, 1.62 V, -40 C, rc low
      - 2.250 GHz, 3.00 Vpp
      - 2.686 GHz, 3.21 Vpp
      - 1.83 V
-     - 0.40 uA
-     - 35.8 ns
+     - 0.025 uA
+     - 87.2 ns
      - 1.645
-     - 6.82%
+     - 7.46%
    * - ss, 1.62 V, 85 C, rc low
-     - 2.236 GHz, 2.27 Vpp
-     - 2.673 GHz, 2.70 Vpp
-     - 1.55 V
-     - 1.88 uA
-     - 60.5 ns
-     - 1.645
-     - 4.88%
-   * - sf, 1.8 V, 27 C
-     - 2.206 GHz, 2.10 Vpp
-     - 2.715 GHz, 2.68 Vpp
+     - 2.234 GHz, 2.27 Vpp
+     - 2.672 GHz, 2.69 Vpp
      - 1.63 V
-     - 0.67 uA
-     - 37.0 ns
+     - 0.019 uA
+     - 83.5 ns
      - 1.645
-     - 2.51%
+     - 5.80%
+   * - sf, 1.8 V, 27 C
+     - 2.204 GHz, 2.10 Vpp
+     - 2.716 GHz, 2.68 Vpp
+     - 1.74 V
+     - 0.026 uA
+     - 66.8 ns
+     - 1.645
+     - 2.93%
    * - fs, 1.8 V, 27 C
-     - 2.143 GHz, 1.74 Vpp
-     - 2.624 GHz, 2.36 Vpp
-     - 1.47 V
-     - 1.87 uA
-     - 31.9 ns
+     - 2.142 GHz, 1.74 Vpp
+     - 2.622 GHz, 2.35 Vpp
+     - 1.49 V
+     - 0.019 uA
+     - 58.2 ns
      - 1.645
-     - 1.86%
+     - 2.50%
 
-Every figure meets its crossing row but the swing at ff, 1.98 V, 85 C with res and cap high, which is listed. On the schematic before the layout, the same configuration gave f_min 2.294 GHz at ss, 1.62 V, 85 C, rc low, against 2.30 GHz, and f_max 2.672 GHz at ff, 1.98 V, 85 C, rc high. The vtune current is printed but has no crossing row.
+Every figure meets its crossing row but the swing at ff, 1.98 V, 85 C with res and cap high, which is listed. It read 0.743 Vpp in an earlier revision, with the resistor clamp of the mid pairs. On the schematic before the layout, the same configuration gave f_min 2.294 GHz at ss, 1.62 V, 85 C, rc low, against 2.30 GHz, and f_max 2.672 GHz at ff, 1.98 V, 85 C, rc high. The vtune current is printed but has no crossing row.
 
 Layout
 ------
@@ -230,7 +230,7 @@ The tuning part (pn_tune_dbc) is the frequency noise of the varactor bias at 1 M
 
 The oscillating runs use an 8 ps maximum step. Against a 4 ps run, f0 reads 0.08% low and the amplitude agrees within 0.1%, and the sensitivities compare runs made at the same step. The bench takes 37 to 44 s at each corner on one thread.
 
-The figures below are from ``signoff sim signoff/vco.toml noise --corner CORNER`` on the extracted core, with vco_bias and vco_ind as schematics. Band 7 is the worse band at every corner.
+The figures below are from the noise bench in the CI run of revision 5cc71ba in a fresh clone, on the extracted core and bias, with vco_ind as a schematic. Band 7 is the worse band at every corner. f0, A, Q, F and R_p are band 7's.
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +246,25 @@ The figures below are from ``signoff sim signoff/vco.toml noise --corner CORNER`
      - Band 7
      - Band 0
    * - tt
-     - 2.616 GHz
-     - 1.276 V
-     - 8.57
-     - 7.72
-     - 287 ohm
+     - 2.613 GHz
+     - 1.275 V
+     - 8.56
+     - 7.71
+     - 286 ohm
      - -122.8
-     - -112.2
-     - **-111.8**
-     - -114.5
+     - -113.5
+     - **-113.0**
+     - -115.8
    * - ss_cold
-     - 2.649 GHz
+     - 2.651 GHz
      - 1.251 V
-     - 9.47
-     - 8.12
-     - 321 ohm
+     - 9.48
+     - 8.13
+     - 322 ohm
      - -123.8
-     - -111.9
-     - **-111.6**
-     - -114.5
+     - -113.7
+     - **-113.3**
+     - -116.4
    * - ss_hot
      - 2.593 GHz
      - 0.839 V
@@ -272,35 +272,35 @@ The figures below are from ``signoff sim signoff/vco.toml noise --corner CORNER`
      - 5.20
      - 203 ohm
      - -118.8
-     - -109.8
-     - **-109.2**
-     - -112.1
+     - -111.0
+     - **-110.3**
+     - -113.0
    * - ff_cold
-     - 2.593 GHz
-     - 1.759 V
-     - 13.80
-     - 13.23
-     - 458 ohm
-     - -126.5
-     - -116.1
-     - -115.7
-     - -118.5
+     - 2.589 GHz
+     - 1.758 V
+     - 13.78
+     - 13.19
+     - 456 ohm
+     - -126.6
+     - -114.8
+     - **-114.5**
+     - -116.5
    * - ff_hot
-     - 2.581 GHz
-     - 1.424 V
-     - 8.98
-     - 8.46
-     - 296 ohm
+     - 2.576 GHz
+     - 1.422 V
+     - 8.96
+     - 8.43
+     - 295 ohm
      - -123.0
-     - -114.0
-     - -113.4
-     - -115.9
+     - -115.5
+     - **-114.8**
+     - -117.3
 
-Levels are in dBc/Hz at 1 MHz. The stretch row phase_noise (at most -112 dBc/Hz) is missed at tt, ss_cold and ss_hot, by up to 2.8 dB. The tuning part sets the figure at every corner and lies 9 to 11 dB above the tank part. In band 7 the gate sensitivity per unit is 14.1, 14.9 and 6.1 MHz/V at tt for the low, mid and high groups. The low and mid groups carry most of the noise.
+Levels are in dBc/Hz at 1 MHz. The stretch row phase_noise (at most -112 dBc/Hz) is met at tt, ss_cold, ff_cold and ff_hot and missed at ss_hot by 1.7 dB. The tuning part sets the figure at every corner and lies 7.5 to 12 dB above the tank part. With the resistor clamp of the mid pairs' tuning node (the revision before the native follower, ``signoff sim signoff/vco.toml noise`` at each corner) the band 7 figures were -111.8 dBc/Hz at tt and -109.2 dBc/Hz at ss_hot, so taking xrs out gained 1.1 to 1.2 dB. In band 7 the gate sensitivity per unit was 14.1, 14.9 and 6.1 MHz/V at tt for the low, mid and high groups in that revision. The low and mid groups carry most of the noise.
 
 The kit's notes warn that poly resistors may be noiseless in ngspice. The bench checks this with a lone res_high_po_0p35 of l 15.13 um, the size of the varactor bias resistors. At tt it reads 16.29 nV/√Hz with 16.02 kOhm from its own transfer, the same as √(4kTR), and resistor_noise_ratio is 1.000 at every corner. In the circuit the poly resistors carry 47% of the frequency-noise power in band 7 at tt and 49% at ss_hot, by the per-device contributions of the weighted .noise above.
 
-At ss_hot in band 7 the frequency noise comes from the following sources (per-device contributions at 1 MHz, scratch run).
+At ss_hot in band 7, with the resistor clamp, the frequency noise came from the following sources (per-device contributions at 1 MHz, scratch run of that revision). The native follower's own noise has not been broken down in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ At ss_hot in band 7 the frequency noise comes from the following sources (per-de
    * - xpd, xpm and xcl, the feed mirror and clamp
      - 8%
 
-In scratch runs at ss_hot (noise only, with the sensitivities held), a 5 pF MIM from tclamp to vss lowered the tuning part by 1.4 dB, and that MIM together with xmd, xmm, xpd and xpm at twice their width and length lowered it by 2.2 dB, to a total of -111.1 dBc/Hz. Further MIMs on tap1, tap3, tap5 and the feed, or gate and channel resistors ten times longer, gave no gain. Such changes break the correlation between gate and channel bias noise within a unit, or add as much resistor noise as they filter. Closing the row needs the bias of the low and mid groups, and the tclamp path, quieter than these changes make them. A tclamp MIM also puts a pole near 200 kHz into the mid groups' share of the tuning gain, which the loop design must allow for.
+In scratch runs at ss_hot with the resistor clamp (noise only, with the sensitivities held), a 5 pF MIM from tclamp to vss lowered the tuning part by 1.4 dB, and that MIM together with xmd, xmm, xpd and xpm at twice their width and length lowered it by 2.2 dB, to a total of -111.1 dBc/Hz. Further MIMs on tap1, tap3, tap5 and the feed, or gate and channel resistors ten times longer, gave no gain. Such changes break the correlation between gate and channel bias noise within a unit, or add as much resistor noise as they filter. Closing the row needs the bias of the low and mid groups, and the tclamp path, quieter than these changes make them. A tclamp MIM also puts a pole near 200 kHz into the mid groups' share of the tuning gain, which the loop design must allow for.
 
 The estimate leaves out the up-conversion of the gm cell's own low-frequency noise through its nonlinear capacitance, tail noise near 2 f0 and the cyclostationary weighting of the pair's noise.
 
