@@ -153,3 +153,27 @@ The drawn core is 259 x 459 um and the drawn bias 65 x 174 um. outp and outn are
 
 Sources
 -------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Run
+     - Source
+   * - band ranges, KVCO, figures by corner, frequency and KVCO plots, start-up plot
+     - CI run of revision 5cc71ba in a fresh clone (``.ci/run``, ``signoff run signoff/vco.toml``), run folders of build/signoff/vco/spec
+     - extracted vco_core and vco_bias, vco_ind schematic
+   * - frequency curves and model error
+     - model bench of the same CI run
+     - model, with its tables from block runs of the extracted core and bias and the inductor schematic, against transistor transients of the extracted core and bias
+   * - phase noise
+     - noise bench of the same CI run
+     - estimate from .noise and the tank Q, extracted core and bias
+   * - band settling
+     - ``make settling`` of revision 5cc71ba
+     - extracted vco_core and vco_bias, vco_ind schematic
+   * - layout plot
+     - ``make plots`` of revision 5cc71ba
+     - drawn layout of vco_core, build/layout/vco_core.gds
+
+The tables in ``doc/tables/`` are written by ``make tables`` (``scripts/datasheet_tables.tcl``) and the plots in ``doc/plots/`` by ``make plots`` (``scripts/plots.tcl``) from those run folders, and neither is edited by hand.

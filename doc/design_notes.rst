@@ -329,7 +329,7 @@ Real-number model
 
 The model (``model/vco.sv``) takes its tables from block runs that the model bench makes at each corner, and the bench compares it with 22 transistor transients (the ten tune points and the sixteen bands points, four of them shared). The block runs are an .ac of vco_ind alone, the extracted core with vco_bias and the divider loads under a sinusoidal drive of eight amplitude steps at 2.4 GHz, and an en step of the bias. The drive is two series sources from a floating node, so the tank's common mode settles as it does across the inductor's open centre tap. The fundamental of the current gives the core's conductance and capacitance at each amplitude. The core runs cover eleven tuning voltages in band 0, each bank bit alone at 0.9 V and the supply raised by 0.1 V.
 
-The first cut of the model used omega^2 = 1/(LC) - (R_s/L)^2 with the first-harmonic C alone. It read high by up to 1.18% at ff_cold, where the tank swings 1.6 to 1.76 V and the pairs clip, against 0.14% at tt and 0.34% at ss_hot (model bench by ``signoff sim`` at those corners). The cause is the reactive power that the core's harmonic currents put into the tank, the Groszkowski shift, which a sinusoidal describing function leaves out. The block runs already hold those currents, so the fit now keeps the sum over n = 2 to 9 of n/(n^2-1) |I_n|^2 / A^2 at every step, and the model lowers omega by that sum over 2 (omega C)^2. A first version weighted the harmonics by n^2/(n^2-1) and over-corrected, to -0.57% at tt and -0.72% at ff_cold. The balance of reactive power over the harmonics gives n/(n^2-1), which leaves the worst errors at 0.20% (tt), 0.39% (ss_hot) and 0.59% (ff_cold). Both weights were scored on the same block runs and transients as the first cut, with the fit and the model rerun on their files.
+The first cut of the model used omega^2 = 1/(LC) - (R_s/L)^2 with the first-harmonic C alone. It read high by up to 1.18% at ff_cold, where the tank swings 1.6 to 1.76 V and the pairs clip, against 0.14% at tt and 0.34% at ss_hot (model bench by ``signoff sim`` at those corners). The cause is the reactive power that the core's harmonic currents put into the tank, the Groszkowski shift, which a sinusoidal describing function leaves out. The block runs already hold those currents, so the fit now keeps the sum over n = 2 to 9 of n/(n^2-1) |I_n|^2 / A^2 at every step, and the model lowers omega by that sum over 2 (omega C)^2. A first version weighted the harmonics by n^2/(n^2-1) and over-corrected, to -0.57% at tt and -0.72% at ff_cold. The balance of reactive power over the harmonics gives n/(n^2-1), which leaves the worst errors at 0.20% (tt), 0.39% (ss_hot) and 0.59% (ff_cold). Both weights were scored on the same block runs and transients as the first cut, with the fit and the model rerun on their files. In the CI run of revision 5cc71ba in a fresh clone, with the extracted core and bias, the worst errors are 0.20% at tt, 0.44% at ss_cold, 0.40% at ss_hot, 0.59% at ff_cold and 0.06% at ff_hot.
 
 The bench takes about 7 minutes at a corner on one thread, of which the 22 transients take about 4.5 and the 15 staircase runs about 2.
 

@@ -19,67 +19,54 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
-The figures below come from the CI run of the revision before the bias was drawn, in a fresh clone (`make test`, which runs `signoff run` on every configuration in `signoff/`). vco_core is simulated from its extracted layout (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), with vco_bias and vco_ind as schematics. The figures of the drawn bias follow the table. The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
+The figures below come from the CI run of revision 5cc71ba in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`). vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.177 GHz | tt | tune | extracted core | met |
-| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.670 GHz | tt | tune | extracted core | met |
-| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.212 GHz | ff_cold | tune | extracted core | met |
-| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.623 GHz | ff_cold | tune | extracted core | met |
-| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 4.1 MHz | ff_cold | bands | extracted core | met |
-| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 2.37 | ff_cold | tune | extracted core | met |
-| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 2.28 | ff_cold | tune | extracted core | met |
-| differential swing (swing) | at least 0.8 Vpp | 0.857 Vpp | ss_hot | tune | extracted core | met |
-| 90% amplitude after enable (startup) | at most 200 ns | 156.3 ns | ss_hot | startup | extracted core | met |
-| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 5.26% | ff_cold | tail | extracted core | met |
-| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.31% | tt, -40 C | tail | extracted core | met |
-| supply current of core and bias (supply_current) | at most 4.5 mA | 4.32 mA | tt only | tune | extracted core | met |
-| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 49.1 ns | ff_cold | bias | schematic bias, extracted core load | met |
+| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.175 GHz | tt | tune | extracted | met |
+| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.670 GHz | tt | tune | extracted | met |
+| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.210 GHz | ff_cold | tune | extracted | met |
+| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.622 GHz | ff_cold | tune | extracted | met |
+| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 6.3 MHz | ff_cold | bands | extracted | met |
+| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 2.37 | ss_cold | tune | extracted | met |
+| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 2.32 | ss_cold | tune | extracted | met |
+| differential swing (swing) | at least 0.8 Vpp | 0.853 Vpp | ss_hot | tune | extracted | met |
+| 90% amplitude after enable (startup) | at most 200 ns | 171.8 ns | ss_hot | startup | extracted | met |
+| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 6.10% | ff_cold | tail | extracted | met |
+| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.73% | tt, -40 C | tail | extracted | met |
+| supply current of core and bias (supply_current) | at most 4.5 mA | 4.32 mA | tt only | tune | extracted | met |
+| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 91.8 ns | ff_cold | bias | extracted | met |
 | inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | inductor model | met |
 | inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | inductor model | met |
-| model against extracted transistors (model_agreement) | at most 1.5% | | | model | | not built, pending |
-| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | -109.2 dBc/Hz | ss_hot | noise | extracted core | unmet, stretch |
-| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.830 V | ss_cold | tune | extracted core | met |
-| the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.939 V | ff_cold | rails | extracted core | met |
-| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.714 V | ff_cold | bands | extracted core | met |
-| DC current into vtune, 0.4 to 1.4 V (vtune_current, own row) | at most 0.1 uA | 4.11 uA | ff_hot | tune | extracted core | unmet, pending |
-| supply current with en low (disabled_current, own row) | at most 1 uA | 0.51 uA | ff_hot | off | extracted core | met |
-| ripple at the core's vdd through 1 ohm and 1 nH (supply_ripple, own row) | at most 50 mVpp | 22.1 mVpp | ff_cold | tune | extracted core | met |
-| bias start-up with mismatch, 10 samples at -40, 27 and 85 C (bias_startup_mismatch, own row) | at most 200 ns | 48.0 ns | tt, -40 C | bias | schematic bias, extracted core load | met |
-| start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | schematic bias, extracted core load | met |
-| unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted core | met |
+| model against extracted transistors (model_agreement) | at most 1.5% | 0.59% | ff_cold | model | model and extracted | met |
+| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | -110.3 dBc/Hz | ss_hot | noise | extracted, estimate | missed, stretch |
+| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.840 V | ss_cold | tune | extracted | met |
+| the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.939 V | ff_cold | rails | extracted | met |
+| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.713 V | ff_cold | bands | extracted | met |
+| DC current into vtune, 0.4 to 1.4 V (vtune_current, own row) | at most 0.1 uA | 0.035 uA | ff_cold | tune | extracted | met |
+| supply current with en low (disabled_current, own row) | at most 1 uA | 0.51 uA | ff_hot | off | extracted | met |
+| ripple at the core's vdd through 1 ohm and 1 nH (supply_ripple, own row) | at most 50 mVpp | 21.4 mVpp | ff_cold | tune | extracted | met |
+| bias start-up with mismatch, 10 samples at -40, 27 and 85 C (bias_startup_mismatch, own row) | at most 200 ns | 74.7 ns | tt, -40 C | bias | extracted | met |
+| start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | extracted | met |
+| unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted | met |
 
-`signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, and its own row, the disabled supply current of the core as Magic extracts it, at most 0.0098 uA at tt, ss_hot and ff_cold; its verdict is SIGNOFF PASS. `signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Every crossing row is met but the swing at ff, 1.98 V, 85 C with res and cap high, 0.743 Vpp against 0.8 Vpp, which is listed. The design notes give the whole crossing table.
+The verdict of `signoff/vco.toml` is SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
 
-`signoff/vco_bias.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn bias against cells/vco_bias.spice, and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises, with the core's loads as kit devices in the bench. It reads 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns, and the verdict is SIGNOFF PASS.
+`signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, its own row, the disabled supply current of the core as Magic extracts it (at most 0.0098 uA at tt, ss_hot and ff_cold), and the layout fault caught; its verdict is SIGNOFF PASS. `signoff/vco_bias.toml` (kind analog) gives zero DRC errors, an LVS match of the drawn bias and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises with the core's loads as kit devices: 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns. Its verdict is SIGNOFF PASS.
 
-With the bias drawn, single-bench runs of `signoff/vco.toml` on the extracted core and the extracted bias give the figures below, next to the same runs with the schematic bias. The other rows have not been rerun on the extracted bias. The start-up time moved because of the wiring on the start-up sense node (design notes).
+`signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Every crossing row is met but the swing at ff, 1.98 V, 85 C with res and cap high, 0.735 Vpp against 0.8 Vpp, which is listed in `signoff/pending`, so that verdict is SIGNOFF OPEN, not a sign-off. The design notes give the whole crossing table.
 
-| Figure | Bench | Corner | Schematic bias | Extracted bias |
+In band 0 the oscillating core draws the following tail current (tail bench) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V), all in the same run. The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
+
+| Corner | Tail at 1.62 / 1.80 / 1.98 V | Band 0 swing | Band 0 range | Model error, worst point |
 |---|---|---|---|---|
-| bias start-up, worse of power-up and enable (bias_startup) | bias | tt | 35.5 ns | 65.2 ns |
-| bias start-up after power-up alone | bias | tt | 15.1 ns | 36.1 ns |
-| bias start-up over ss_cold, ss_hot, ff_cold and ff_hot | bias | worst | 49.1 ns (ff_cold, CI run) | 76.5 ns (ss_cold) |
-| bias start-up with mismatch, 10 samples at -40, 27 and 85 C | bias | tt | 48.0 ns (CI run) | 75.1 ns (-40 C) |
-| start-up device gate after release, with mismatch | bias | tt | 0.0005 V (CI run) | 0.0005 V |
-| bias supply current | bias | tt | 0.331 mA | 0.329 mA |
-| tail current at 1.80 V | tail | tt | 3.955 mA | 3.987 mA |
-| tail current change over 1.62 to 1.98 V | tail | tt | 1.82% | 2.59% |
+| tt | 3.92 / 3.99 / 4.02 mA | 1.94 to 2.00 Vpp | 2.175 to 2.246 GHz | 0.20% |
+| ss_cold | 3.26 / 3.30 / 3.34 mA | 1.92 to 1.96 Vpp | 2.149 to 2.220 GHz | 0.44% |
+| ss_hot | 3.21 / 3.27 / 3.31 mA | 0.85 to 0.98 Vpp | 2.071 to 2.162 GHz | 0.40% |
+| ff_cold | 4.66 / 4.85 / 4.96 mA | 3.20 to 3.21 Vpp | 2.210 to 2.258 GHz | 0.59% |
+| ff_hot | 4.90 / 5.07 / 5.15 mA | 2.26 to 2.31 Vpp | 2.199 to 2.259 GHz | 0.06% |
 
-The open items are listed in `signoff/pending`, so the verdict of `signoff/vco.toml` and `signoff/vco_crossings.toml` is SIGNOFF OPEN, not a sign-off.
-
-In band 0 the oscillating core draws the following tail current (tail bench at its 1.80 V step) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V), all on the extracted core in the same run. The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
-
-| Corner | Tail current | Band 0 swing | Band 0 range |
-|---|---|---|---|
-| tt | 3.96 mA | 1.95 to 2.00 Vpp | 2.177 to 2.246 GHz |
-| ss_cold | 3.27 mA | 1.92 to 1.96 Vpp | 2.150 to 2.220 GHz |
-| ss_hot | 3.24 mA | 0.86 to 0.98 Vpp | 2.073 to 2.162 GHz |
-| ff_cold | 4.83 mA | 3.20 to 3.21 Vpp | 2.212 to 2.258 GHz |
-| ff_hot | 5.03 mA | 2.26 to 2.31 Vpp | 2.203 to 2.260 GHz |
-
-The CI run took 11.3 minutes on 8 cores and about 75 core-minutes in all.
+The CI run took 18.9 minutes on 8 cores and 123 core-minutes in all (`/usr/bin/time` around `.ci/run`). The datasheet (`doc/datasheet.rst`) gives every band's range at each corner, KVCO, start-up, frequency pushing, phase noise and band settling from the same run and from `make settling` of the same revision.
 
 ## Pins
 
