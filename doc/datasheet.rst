@@ -96,6 +96,10 @@ The swing is differential, peak to peak, across the tune bench's points. The sup
 
    Differential envelope after en at the five corners, band 0, vtune 0.9 V.
 
+The band pins are static. After the band code steps from 000 to 111 or back while the core oscillates at vtune 0.9 V, the frequency settles as below (bandstep bench, run outside CI by ``make settling``). The bank's plates recharge through their dividers, so the time is longest at the slow corners.
+
+.. include:: tables/settling.rst
+
 A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide_rails). vtune drives only gates and the drain of the mid pairs' clamp follower, whose sink takes a few tens of nA, so the DC current into vtune stays below 0.1 uA over the tuning range (row vtune_current). It is taken from the operating point of each tune point.
 
 Phase noise

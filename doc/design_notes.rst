@@ -109,7 +109,7 @@ The crossing row stays unmet and listed. Closing it needs about 8% more tail cur
 
 **Railed vtune.** With vtune at 1.98 V the mid varactor pairs, whose gates sit at vss, reached 2.47 V of oxide voltage at ff_cold (``signoff sim signoff/vco.toml rails --corner ff_cold``, schematic). Their channels now come from tclamp, a copy of vtune through 100 um of res_high_po, clamped by a pfet_01v8 whose gate is the string's diode node. A fault hunt then showed that the rails bench's 10 kOhm source let the clamp hold vtune 60 mV below the rail and that the high-end pairs reached 1.9815 V at a true rail. The bench now drives vtune through 10 ohm, and tap5 was raised from about 0.50 to 0.56 V by the string's ratio (xra 9.36 um, xrb 26.27 um), which gave 1.957 V at ff_cold on the extracted core. The first whole run after that read 1.985 V at ss_cold, where vtune at 1.62 V stays below the clamp's knee and the mid pairs take the whole rail plus a third of the swing. The mid pairs' gates now sit at tap1, about 40 mV from a split of the string's bottom resistor (xrc 27.63 um, xrd 3.6 um). A first try at about 0.1 V gave 1.871 V at ss_cold but raised the KVCO ratio to 2.81 there; at 40 mV the rails bench reads 1.935 V at ss_cold and 1.939 V at ff_cold, and the tune bench 1.92 and 2.00 for the KVCO ratios at ss_cold and 2.37 and 2.28 at ff_cold (``signoff sim signoff/vco.toml rails`` and ``tune``, extracted core). The clamp's knee fell with temperature (about 1.45 V at ff_cold, 1.1 V at ff_hot), so inside the tuning range vtune fed it up to 4.11 uA at ff_hot (row vtune_current, at most 0.1 uA).
 
-**Tuning current.** A clamp that conducts from vtune cannot hold its knee above 1.4 V at ff_hot and below about 1.45 V at ff_cold, because a threshold-referenced knee falls about 3 mV/K. A series resistor large enough for 0.1 uA (about 4 MOhm of res_high_po) would put a pole near 20 kHz into the mid pairs' tuning path. tclamp now comes from a native nfet_03v3_nvt follower (xpass) whose drain is vtune and whose gate is the hold node, istr plus the gate-source voltage of a pfet at about 0.15 uA. Two 16 um long nfets on istr sink a few tens of nA from tclamp, and that is all the current vtune supplies. The follower passes vtune in triode up to the clamp level and stops there. Its negative gate-source voltage at the sink current rises with temperature and offsets part of the fall of the pfet threshold in hold. In a DC sweep of the schematic (scratch deck, vtune 0.4 to 1.98 V) tclamp stops at 1.43 V at ff_cold and 1.51 V at ss_cold, and at vtune 1.4 V it reads 1.24 V at ff_hot against 1.08 V with the resistor clamp. On the extracted core the tune bench reads 0.022 uA at tt, 0.019 uA at ss_cold and 0.030 uA at ff_hot, with KVCO ratios of 1.38 and 1.43 at tt, 2.37 and 2.32 at ss_cold and 1.79 and 1.74 at ff_hot, and the rails bench 1.922 V of oxide voltage at ss_cold, 1.939 V at ff_cold and 1.881 V at ff_hot (``signoff sim signoff/vco.toml tune`` and ``rails`` at those corners). The tune bench takes the DC current from the operating point before each transient, because the run's average still holds the charge that the varactors take through the 10 kOhm source and the 10 pF of the loop filter, whose time constant is 100 ns.
+**Tuning current.** A clamp that conducts from vtune cannot hold its knee above 1.4 V at ff_hot and below about 1.45 V at ff_cold, because a threshold-referenced knee falls about 3 mV/K. A series resistor large enough for 0.1 uA (about 4 MOhm of res_high_po) would put a pole near 20 kHz into the mid pairs' tuning path, by estimate with about 2 pF on tclamp. tclamp now comes from a native nfet_03v3_nvt follower (xpass) whose drain is vtune and whose gate is the hold node, istr plus the gate-source voltage of a pfet at about 0.15 uA. Two 16 um long nfets on istr sink a few tens of nA from tclamp, and that is all the current vtune supplies. The follower passes vtune in triode up to the clamp level and stops there. Its negative gate-source voltage at the sink current rises with temperature and offsets part of the fall of the pfet threshold in hold. In a DC sweep of the schematic (scratch deck, vtune 0.4 to 1.98 V) tclamp stops at 1.43 V at ff_cold and 1.51 V at ss_cold, and at vtune 1.4 V it reads 1.24 V at ff_hot against 1.08 V with the resistor clamp. On the extracted core the tune bench reads 0.022 uA at tt, 0.019 uA at ss_cold and 0.030 uA at ff_hot, with KVCO ratios of 1.38 and 1.43 at tt, 2.37 and 2.32 at ss_cold and 1.79 and 1.74 at ff_hot, and the rails bench 1.922 V of oxide voltage at ss_cold, 1.939 V at ff_cold and 1.881 V at ff_hot (``signoff sim signoff/vco.toml tune`` and ``rails`` at those corners). In the CI run of revision 5cc71ba the row reads at most 0.035 uA, at ff_cold. The tune bench takes the DC current from the operating point before each transient, because the run's average still holds the charge that the varactors take through the 10 kOhm source and the 10 pF of the loop filter, whose time constant is 100 ns.
 
 **Disabled current.** With en low and band code 111 the plate dividers drew 14 uA at tt. Each bit's input inverter is now a nand with en. The off bench reads 2.6 nA at tt and 0.51 uA at ff_hot on the schematic (``signoff sim signoff/vco.toml off``), where the leakage of the large lvt devices sets it.
 
@@ -407,7 +407,7 @@ The frequency still creeps at the end of any affordable record. The script there
      - 0.003 MHz
      - 1125 ns
 
-The deck's record ends 2.2 us after the edge. At 1.94 us the drift is already close to its bound, and at 2.2 us it is at most 0.061 MHz over the five corners (ss_hot). The figures below are from ``signoff sim signoff/vco.toml bandstep --corner CORNER`` on the extracted core, with vco_bias and vco_ind as schematics. Each corner takes about 10 minutes for both steps.
+The deck's record ends 2.2 us after the edge. At 1.94 us the drift is already close to its bound, and at 2.2 us it is at most 0.061 MHz over the five corners (ss_hot). The figures below are from ``make settling`` of revision 5cc71ba (``signoff sim signoff/vco.toml bandstep --corner CORNER``) on the extracted core and bias, with vco_ind as a schematic. Each corner takes about 10 minutes for both steps, and the five ran side by side on one core each.
 
 .. list-table::
    :header-rows: 1
@@ -418,39 +418,41 @@ The deck's record ends 2.2 us after the edge. At 1.94 us the drift is already cl
      - Band 7, final
      - Band 0, final
    * - tt
-     - 845 ns
-     - 585 ns
-     - 2617.4 MHz
-     - 2210.0 MHz
+     - 985 ns
+     - 535 ns
+     - 2618.1 MHz
+     - 2210.2 MHz
    * - ss_cold
-     - **1160 ns**
-     - 660 ns
-     - 2651.5 MHz
-     - 2191.9 MHz
+     - **1200** ns
+     - 890 ns
+     - 2653.0 MHz
+     - 2192.2 MHz
    * - ss_hot
-     - **1315 ns**
-     - 585 ns
-     - 2595.8 MHz
-     - 2110.7 MHz
+     - **1310** ns
+     - 495 ns
+     - 2595.6 MHz
+     - 2110.6 MHz
    * - ff_cold
-     - 320 ns
-     - 545 ns
-     - 2590.6 MHz
-     - 2237.2 MHz
+     - 710 ns
+     - 315 ns
+     - 2592.3 MHz
+     - 2237.9 MHz
    * - ff_hot
-     - 570 ns
-     - 430 ns
-     - 2581.5 MHz
-     - 2225.2 MHz
+     - 730 ns
+     - 305 ns
+     - 2580.2 MHz
+     - 2224.2 MHz
 
-At tt the frequency peaks near 2619 MHz within 10 ns of the step to 111, falls to 2603 MHz about 70 ns after the edge, and then climbs by 14 MHz while the plates charge.
+The revision before, with the resistor clamp of the mid pairs and the schematic bias, read 845, 1160, 1315, 320 and 570 ns for the step to 111 and 585, 660, 585, 545 and 430 ns for the step back, in the same corner order.
 
-A band search programs a code, waits and counts the frequency, three times for a 3-bit binary search, so a wait of about 1.5 us per step covers every corner, and an error of 0.5 MHz at the end of the wait is small against the 4.1 MHz by which adjacent bands overlap at the worst corner. The record of the slow corners takes about 10 minutes of one core per corner, which CI cannot afford beside the model bench, so the bench has no row and is run outside CI by ``make settling``. Its figures are recorded here and in the datasheet. Dividers of half the resistance at the same ratio would keep the off-state plate bias and about halve the time constant, for about 14 uA more supply current in band 7. They have not been tried.
+In that revision at tt the frequency peaked near 2619 MHz within 10 ns of the step to 111, fell to 2603 MHz about 70 ns after the edge, and then climbed by 14 MHz while the plates charged.
+
+A band search programs a code, waits and counts the frequency, three times for a 3-bit binary search, so a wait of about 1.5 us per step covers every corner, and an error of 0.5 MHz at the end of the wait is small against the 6.3 MHz by which adjacent bands overlap at the worst corner (ff_cold, bands bench of the CI run). The record of the slow corners takes about 10 minutes of one core per corner, which CI cannot afford beside the model bench, so the bench has no row and is run outside CI by ``make settling``. Its figures are recorded here and in the datasheet. Dividers of half the resistance at the same ratio would keep the off-state plate bias and about halve the time constant, for about 14 uA more supply current in band 7. They have not been tried.
 
 Frequency pushing
 -----------------
 
-The tail testbench runs band 0 at vtune 0.9 V with core and bias on their own supplies, stepped together from 1.62 to 1.80 V at 60 ns and to 1.98 V at 120 ns. The post script takes the frequency of each step from the last two 5 ns windows before the next step, fails the step when they differ by more than 0.5 MHz, and prints pushing_mhz_per_v, the slope between 1.62 and 1.98 V. The figures below are from ``signoff sim signoff/vco.toml tail --corner CORNER --samples 0`` on the extracted core, with vco_bias and vco_ind as schematics.
+The tail testbench runs band 0 at vtune 0.9 V with core and bias on their own supplies, stepped together from 1.62 to 1.80 V at 60 ns and to 1.98 V at 120 ns. The post script takes the frequency of each step from the last two 5 ns windows before the next step, fails the step when they differ by more than 0.5 MHz, and prints pushing_mhz_per_v, the slope between 1.62 and 1.98 V. The figures below are from the tail bench in the CI run of revision 5cc71ba, on the extracted core and bias.
 
 .. list-table::
    :header-rows: 1
@@ -461,29 +463,29 @@ The tail testbench runs band 0 at vtune 0.9 V with core and bias on their own su
      - 1.98 V
      - Pushing
    * - tt
-     - 2210.32 MHz
-     - 2206.31 MHz
-     - 2202.14 MHz
-     - -22.7 MHz/V
+     - 2210.12 MHz
+     - 2209.26 MHz
+     - 2208.02 MHz
+     - -5.8 MHz/V
    * - ss_cold
-     - 2189.07 MHz
-     - 2183.72 MHz
-     - 2178.30 MHz
-     - -29.9 MHz/V
+     - 2191.65 MHz
+     - 2190.74 MHz
+     - 2189.68 MHz
+     - -5.5 MHz/V
    * - ss_hot
-     - 2109.88 MHz
-     - 2106.14 MHz
-     - 2103.50 MHz
-     - -17.7 MHz/V
+     - 2110.20 MHz
+     - 2110.01 MHz
+     - 2109.51 MHz
+     - -1.9 MHz/V
    * - ff_cold
-     - 2243.20 MHz
-     - 2237.98 MHz
-     - 2235.23 MHz
-     - -22.2 MHz/V
+     - 2241.25 MHz
+     - 2237.91 MHz
+     - 2237.28 MHz
+     - -11.0 MHz/V
    * - ff_hot
-     - 2227.32 MHz
-     - 2224.86 MHz
-     - 2222.80 MHz
-     - -12.6 MHz/V
+     - 2224.89 MHz
+     - 2224.03 MHz
+     - 2223.33 MHz
+     - -4.3 MHz/V
 
-The frequency is still moving at the end of each 60 ns step, by up to 0.15 MHz per 5 ns at tt, so the figure is the pushing within about 60 ns of a supply change. The tail deck at tt run by hand with 200 ns steps (step times and stop time changed) read 2210.05, 2206.53 and 2204.24 MHz, or -16.1 MHz/V, and was still moving. The tune bench, which starts every point from its own operating point, read 2210.83 MHz at 1.62 V and 2210.30 MHz at 1.98 V in band 0 at vtune 0.9 V, a static pushing of -1.5 MHz/V, and +11.7 MHz/V in band 7 (``signoff sim signoff/vco.toml tune --corner tt --at vdd=1.62,1.98``, extracted core). The tail figure is therefore the pushing that a supply step causes over the following tens of nanoseconds, and in band 0 it is much larger than the static pushing.
+The revision before, with the resistor clamp of the mid pairs and the schematic bias, read -22.7, -29.9, -17.7, -22.2 and -12.6 MHz/V in the same corner order (``signoff sim signoff/vco.toml tail --corner CORNER --samples 0``). Its frequency was still moving at the end of each 60 ns step, by up to 0.15 MHz per 5 ns at tt. The tail deck at tt of that revision, run by hand with 200 ns steps, read -16.1 MHz/V and was still moving, and its tune bench read a static pushing of -1.5 MHz/V in band 0 and +11.7 MHz/V in band 7 at vtune 0.9 V (``signoff sim signoff/vco.toml tune --corner tt --at vdd=1.62,1.98``). The slow part of the pushing was therefore a transient, and the change of revision took most of it away. The resistor clamp held tclamp to vtune through about 105 kOhm against several pF of channel capacitance, where the follower holds it through its channel in triode. The clamp and the drawn bias changed together, and no run separates them.

@@ -203,8 +203,8 @@ proc sheet::main {root folder settling} {
         "frequency pushing (MHz/V)" tail pushing_mhz_per_v %.1f
         "start-up to 90% (ns)" startup t90_ns %.1f
         "bias start (ns)" bias t_start_ns %.1f
-        "supply current, en low (uA)" off idd_off_ua %.3f
-        "DC current into vtune (uA)" tune vtune_current_max_ua %.2f
+        "supply current, en low (uA)" off idd_off_ua %.2g
+        "DC current into vtune (uA)" tune vtune_current_max_ua %.3f
         "ripple at vdd (mVpp)" tune ripple_max_mv %.1f
         "phase noise at 1 MHz, estimate (dBc/Hz)" noise pn_1mhz_dbc %.1f
         "tank part of the estimate (dBc/Hz)" noise pn_tank_dbc %.1f
