@@ -4,16 +4,6 @@ namespace eval sheet {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 }
 
-proc sheet::read_text {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # a printed figure of a bench at a corner, from its logs
 proc sheet::figure {root bench corner name} {
     set folder [file join $root $bench $corner]
@@ -22,7 +12,7 @@ proc sheet::figure {root bench corner name} {
         error "no log in $folder"
     }
     foreach log $logs {
-        foreach line [split [read_text $log] \n] {
+        foreach line [split [measure::read_text $log] \n] {
             if {[regexp "^\\s*(?:\\w+\\.)?$name\\s*=\\s*(\\S+)" $line -> value] && [string is double -strict $value]} {
                 return $value
             }
@@ -35,7 +25,7 @@ proc sheet::figure {root bench corner name} {
 proc sheet::points {root bench corner} {
     set path [file join $root $bench $corner post.log]
     set points {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp {^point band (\d+) vtune (\S+) V\s+(\S+) GHz\s+(\S+) Vpp\s+(\S+) mA} $line -> band tune ghz vpp ma]} {
             lappend points [list $band $tune $ghz $vpp $ma]
         } elseif {[string match "point band *" $line]} {
@@ -150,7 +140,7 @@ proc sheet::figures {root entries} {
 
 proc sheet::agreement {root} {
     set rows {}
-    foreach line [split [string trim [read_text [file join $root model tt compare.txt]]] \n] {
+    foreach line [split [string trim [measure::read_text [file join $root model tt compare.txt]]] \n] {
         if {[llength $line] != 5} {
             error "model/tt/compare.txt: bad line: $line"
         }

@@ -22,15 +22,24 @@ proc measure::main {script command args} {
     $command $folder {*}$values
 }
 
+# whole text of a file; a missing file fails
+proc measure::read_text {path} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # waveform files
 
 proc measure::read_columns {path count} {
     if {![file exists $path]} {
         error "missing waveform file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set time {}
     for {set i 0} {$i < $count} {incr i} {

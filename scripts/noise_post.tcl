@@ -188,12 +188,7 @@ proc noise::tune_level {frequency_noise} {
 }
 
 proc noise::read_densities {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     set densities {}
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
@@ -244,12 +239,7 @@ proc noise::sensitivities {runs} {
 }
 
 proc noise::read_resistor {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set fields [string trim [read $channel]]
-    close $channel
+    set fields [string trim [measure::read_text $path]]
     if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
         error "$path: expected output and input-referred density"
     }

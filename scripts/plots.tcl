@@ -47,12 +47,7 @@ proc plots::corners {limits} {
 
 # rows of numbers, exactly count to a line
 proc plots::read_rows {path count} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -218,19 +213,24 @@ proc plots::check_size {png} {
     }
 }
 
+# the shared terminal, the settings and data of one figure, then its plot list
+proc plots::draw {png script plots} {
+    variable terminal
+    gnuplot "$terminal\nset output '$png'\n${script}plot [join $plots ", \\\n    "]\n"
+    check_size $png
+}
+
 proc plots::frequency_plot {spec corners png} {
     variable band_colors
-    variable terminal
     set curves_by_corner {}
     foreach {corner supply} $corners {
         dict set curves_by_corner $corner [model_curves [file join $spec model $corner]]
     }
     set markers [model_markers [file join $spec model tt]]
-    set title "Frequency against vtune at tt (model, transistor points as markers)"
     set tt [dict get $curves_by_corner tt]
     set envelope [envelope $curves_by_corner]
 
-    set script "$terminal\nset output '$png'\n"
+    set script ""
     set plots {}
     dict for {band points} $tt {
         set color [lindex $band_colors $band]
@@ -245,18 +245,15 @@ proc plots::frequency_plot {spec corners png} {
     }
     lappend plots "NaN with filledcurves fillcolor 'gray' fillstyle transparent solid 0.3 noborder title 'range over [expr {[llength $corners] / 2}] corners'"
     lappend plots "NaN with points pointtype 7 pointsize 0.7 linecolor 'black' title 'transistor points'"
-    append script "set title '$title'\n"
+    append script "set title 'Frequency against vtune at tt (model, transistor points as markers)'\n"
     append script "set xlabel 'vtune (V)'\nset ylabel 'frequency (GHz)'\n"
     append script "set grid\nset key outside right top Left reverse samplen 2\nset xrange \[0.35:1.45\]\n"
-    append script "plot [join $plots ", \\\n    "]\n"
-    gnuplot $script
-    check_size $png
+    draw $png $script $plots
 }
 
 proc plots::kvco_plot {spec corners png} {
     variable corner_colors
-    variable terminal
-    set script "$terminal\nset output '$png'\n"
+    set script ""
     set plots {}
     foreach {corner supply} $corners {
         set rows [tune_rows [file join $spec tune $corner]]
@@ -272,15 +269,12 @@ proc plots::kvco_plot {spec corners png} {
     append script "set title 'KVCO against vtune, bands 0 and 7 (tune bench, extracted core)'\n"
     append script "set xlabel 'vtune, middle of the segment (V)'\nset ylabel 'KVCO (MHz/V)'\n"
     append script "set grid\nset key outside right top Left reverse samplen 2\nset xrange \[0.4:1.4\]\n"
-    append script "plot [join $plots ", \\\n    "]\n"
-    gnuplot $script
-    check_size $png
+    draw $png $script $plots
 }
 
 proc plots::startup_plot {spec corners png} {
     variable corner_colors
-    variable terminal
-    set script "$terminal\nset output '$png'\n"
+    set script ""
     set plots {}
     foreach {corner supply} $corners {
         set path [file join $spec startup $corner startup.dat]
@@ -290,9 +284,7 @@ proc plots::startup_plot {spec corners png} {
     append script "set title 'Start-up after enable, band 0 at vtune 0.9 V (startup bench, extracted core)'\n"
     append script "set xlabel 'time after enable (ns)'\nset ylabel 'differential amplitude, peak (V)'\n"
     append script "set grid\nset key right bottom\nset xrange \[-10:*\]\nset yrange \[0:*\]\n"
-    append script "plot [join $plots ", \\\n    "]\n"
-    gnuplot $script
-    check_size $png
+    draw $png $script $plots
 }
 
 proc plots::layout_plot {gds work png} {

@@ -3,22 +3,16 @@ source [file join [file dirname [info script]] measure.tcl]
 # figures of the tune and bands benches from the files that the deck wrote
 proc read_points {folder} {
     set path [file join $folder points.txt]
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
     set points {}
-    foreach line [split [read $channel] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-            close $channel
             error "$path: bad line: $line"
         }
         lappend points $line
     }
-    close $channel
     if {$points eq ""} {
         error "$path lists no point"
     }
