@@ -50,7 +50,7 @@ The figures below come from the CI run of revision 5cc71ba in a fresh clone with
 | start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | extracted | met |
 | unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted | met |
 
-The verdict of `signoff/vco.toml` is SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
+The verdict of `signoff/vco.toml` is SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot, where it stands in `signoff/pending` with its best figure; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
 
 `signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, its own row, the disabled supply current of the core as Magic extracts it (at most 0.0098 uA at tt, ss_hot and ff_cold), and the layout fault caught; its verdict is SIGNOFF PASS. `signoff/vco_bias.toml` (kind analog) gives zero DRC errors, an LVS match of the drawn bias and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises with the core's loads as kit devices: 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns. Its verdict is SIGNOFF PASS.
 
