@@ -1,5 +1,5 @@
 * vco_bias: beta-multiplier bias with start-up
-.subckt vco_bias en iref vbn istr vdd vss
+.subckt vco_bias en iref vbn vbs istr vdd vss
 
 * enable inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -38,8 +38,8 @@ xrep rep_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.75 nf=11 ad=11.0
 xrepc vbn pcas rep_mid vdd sky130_fd_pr__pfet_01v8_lvt w=186.6 l=0.75 nf=11 ad=29.5 as=29.5 pd=19.5 ps=19.5
 
 * one pair finger at the pair's 22 ua/um; narrower fingers read 20 to 65 mv high
-xreplica vbn vbn rep_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ runs at 1.1 iref
-xrrep rep_source vss vss sky130_fd_pr__res_high_po w=1 l=5.6 $ 0.25 v tail-drain target
+xreplica vbn vbn vbs vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ runs at 1.1 iref
+xrrep vbs vss vss sky130_fd_pr__res_high_po w=1 l=6.4 $ 0.25 v tail-drain target with the replica at half the pair density
 
 * enable switches
 xoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

@@ -1,12 +1,14 @@
-* vco_core: gm cell, varactors, bank and supply decoupling
+* vco_core: gm cell, varactors, bank, amplitude loop and supply decoupling
 .include vco_gm.spice
 .include vco_var.spice
 .include vco_bank.spice
+.include vco_amp.spice
 
-.subckt vco_core outp outn vtune band0 band1 band2 en iref vbn istr vdd vss
+.subckt vco_core outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vdd vss
 xgm outp outn iref vbn vdd vss vco_gm
 xvar outp outn vtune istr vdd vss vco_var
 xbank outp outn band0 band1 band2 en vdd vss vco_bank
+xamp outp outn aac en iref vbn vbs istr vdd vss vco_amp
 
 * supply decoupling, about 20 pF of nmos gate on vdd
 * l 1 um keeps the channel's rc near 3 ps, short against the 2f ripple

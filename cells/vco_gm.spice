@@ -18,14 +18,15 @@ xcc2 gaten2 outp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xrb1 vbn gaten1 vss sky130_fd_pr__res_high_po w=0.35 l=13.1
 xrb2 vbn gaten2 vss sky130_fd_pr__res_high_po w=0.35 l=13.1
 
-* tail, vdsat 0.12 V at 3.5 mA
-xmt tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=847 l=0.5 nf=77 ad=124.41 as=124.41 pd=880.62 ps=880.62
+* tail, vdsat 0.12 V at 3.5 mA; 84 fingers keep 6 mA of ceiling at ss_hot while oscillating
+xmt tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=924 l=0.5 nf=84 ad=135.72 as=135.72 pd=960.68 ps=960.68
 
 * tail reference
-* the tail has 77 unit fingers against the diode's 2, not 70, because its drain sits at 0.25 V and the diode's near 0.74 V
-xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+* one finger against the tail's 84 gives the ceiling; vco_amp steers iref down from it
+* the ratio reads near 75, not 84, because the tail drain sits at 0.25 V and the diode's near 0.74 V
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* tail gate filter, about 13 ns with the tail gate
+* tail gate filter, about 14 ns with the tail gate
 xrf iref tailgate vss sky130_fd_pr__res_high_po w=0.35 l=3.45
 xcf tailgate vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 .ends vco_gm
