@@ -18,24 +18,28 @@ deps:
 
 layout: build/layout/vco_core.gds build/layout/vco_bias.gds
 
-build/layout/vco_core.gds: layout/vco_core.tcl
+CORE_SCRIPTS := $(filter-out layout/vco_bias.tcl,$(wildcard layout/*.tcl))
+
+build/layout/vco_core.gds: $(CORE_SCRIPTS)
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
-build/layout/vco_bias.gds: layout/vco_bias.tcl
+build/layout/vco_bias.gds: layout/draw.tcl layout/vco_bias.tcl
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_bias.tcl > build/layout/magic_bias.log 2>&1 || { tail -20 build/layout/magic_bias.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic_bias.log; exit 1; }
 
 # flat capacitance-only netlists, fingers joined back into their devices
 extract: build/extracted/vco_core_merged.spice build/extracted/vco_bias_merged.spice
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds cells/vco_core.spice cells/vco_gm.spice cells/vco_var.spice cells/vco_bank.spice scripts/merge_fingers.tcl
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds cells/vco_core.spice cells/vco_gm.spice cells/vco_var.spice cells/vco_bank.spice cells/vco_amp.spice scripts/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/vco_core.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/vco_core.spice $@
 
@@ -86,3 +90,36 @@ tables:
 
 clean:
 	rm -rf build
+
+# settled integrator voltages of the regulated benches, outside CI: about 4.5 minutes of one core
+# per band code (eight at each main corner, two at each crossing and at tt at -40 and 85 C, where the
+# tail bench's mismatch rows run); SETTLE_FLAGS=--schematic runs the schematics
+SETTLE_MAIN := tt ss_cold ss_hot ff_cold ff_hot
+SETTLE_CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_high_cold ff_rc_high_hot ss_rc_low_cold ss_rc_low_hot sf fs
+SETTLE_FLAGS ?=
+
+.PHONY: settle-table
+
+settle-table: deps
+	@for corner in $(SETTLE_MAIN); do \
+		$(SIGNOFF) sim signoff/vco.toml settle --corner $$corner -j 1 $(SETTLE_FLAGS) --out build/settle/$$corner || exit 1; \
+	done
+	@for corner in $(SETTLE_CROSSINGS); do \
+		$(SIGNOFF) sim signoff/vco_crossings.toml settle --corner $$corner -j 1 $(SETTLE_FLAGS) --out build/settle/$$corner || exit 1; \
+	done
+	@for temp in -40 85; do \
+		$(SIGNOFF) sim signoff/vco.toml settle --corner tt --at temp=$$temp -j 1 $(SETTLE_FLAGS) --out build/settle/tt_$$temp || exit 1; \
+	done
+	tclsh scripts/settle_table.tcl benches/integrator_ic.inc $(foreach corner,$(SETTLE_MAIN) $(SETTLE_CROSSINGS),build/settle/$(corner)/spec/settle/$(corner)) \
+		build/settle/tt_-40/spec/settle/tt_temp_-40.0 build/settle/tt_85/spec/settle/tt_temp_85.0
+
+# the loop after a band change and the restart from the floor, outside CI: about 30 minutes
+# of one core per corner
+LOOPSTEP_CORNERS := tt ss_hot ff_cold
+
+.PHONY: loopstep-long
+
+loopstep-long: deps extract
+	@for corner in $(LOOPSTEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/vco.toml loopstep_long --corner $$corner -j 1 --out build/loopstep/$$corner || exit 1; \
+	done

@@ -44,6 +44,12 @@ test merge-names {inner nets get their schematic names, ports and plain nets sta
     lindex [device_lines [merge_netlist $text]] 0
 } -result {Xm1 xbank.xcell1.left xbank.gate0 net_2_5 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1 as=2 pd=4 ps=6}
 
+test merge-amp-names {the amplitude loop's probed nets get their schematic names} -body {
+    set text "X0 xamp_vint xamp_vpeak xamp_vset vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=2 l=1\nC0 xamp_vfloor vss 1e-15\n.ends"
+    set merged [merge_netlist $text]
+    list [lindex [device_lines $merged] 0] [regexp -line {^C0 xamp.vfloor vss 1e-15$} $merged]
+} -result {{Xm1 xamp.vint xamp.vpeak xamp.vset vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=1 as=2 pd=4 ps=6} 1}
+
 test merge-garbled {a parameter that is no number fails} -body {
     merge_netlist [read_case fingers_garbled.spice]
 } -returnCodes error -match glob -result {line 2: as: no number: wide}
