@@ -1,11 +1,13 @@
 bands: every band at both ends of the tuning range
 .include cells/vco.spice
-.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch
+.include benches/integrator_ic.inc
+.include benches/corner_index.inc
+save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch v(xdut.xcore.xamp.vint)
 * band 0 switch, for its gate-drain voltage
 save v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xcell1.left) v(xdut.xcore.xbank.xcell1.right)
 foreach bit2 0 1
@@ -18,6 +20,7 @@ foreach bit2 0 1
         alterparam b1 = $bit1
         alterparam b2 = $bit2
         alterparam vt = $vt
+.include benches/settled_start.inc
         reset
         * dc vtune current from the operating point, because the varactors still
         * move charge through the source as the swing settles at the end of the run
@@ -31,8 +34,8 @@ foreach bit2 0 1
         let right = abs(v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xcell1.right))
         let stress = (left + right + abs(left - right)) / 2
         let leak = 0 * vd + $tune_current
-        wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd) leak
-        echo "$code $vt bands_{$code}_{$vt}.dat" >> points.txt
+        wrdata bands_{$code}_{$vt}.dat vd isup stress v(vdd) leak v(xdut.xcore.xamp.vint)
+        echo "$code $vt bands_{$code}_{$vt}.dat $vint_settled $vint_slope" >> points.txt
       end
     end
   end

@@ -1,12 +1,15 @@
 bandstep: frequency settling after a step of the band code while oscillating
 .include cells/vco.spice
-.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(band0)
+* in the constant plot, before the operating point, so that every later plot sees it
 let supply = @vsup[dc]
+.include benches/integrator_ic.inc
+.include benches/corner_index.inc
+save v(outp) v(outn) v(band0)
 foreach start 0 1
   if $start = 0
     set step = up
@@ -18,6 +21,9 @@ foreach start 0 1
   alterparam b0 = $start
   alterparam b1 = $start
   alterparam b2 = $start
+  let code = 7 * $start
+  set code = "$&code"
+.include benches/settled_start.inc
   reset
   * the band sources become 1 ns steps at 60 ns, from the starting code to the other end
   let from = $start * supply

@@ -4,8 +4,8 @@ bias: supply ramp with en high, then en toggled with the supply up
 * bias on its own source, so its current is seen alone
 vbias vddbias 0 pwl(0 0 100n {vdd})
 vcore vddcore 0 pwl(0 0 100n {vdd})
-xbias en iref vbn istr vddbias 0 vco_bias
-xcore outp outn vtune band0 band1 band2 en iref vbn istr vddcore 0 vco_core
+xbias en iref vbn vbs istr vddbias 0 vco_bias
+xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vddcore 0 vco_core
 xind outp outn ct 0 vco_ind
 
 * divider inputs
@@ -15,6 +15,7 @@ xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 * en follows the supply, then drops at 300 ns and returns at 400 ns
 ven ensrc 0 pwl(0 0 100n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
 ren ensrc en 1k
+raac vddbias aac 1k
 vtsrc vtsrc 0 0.9
 rtune vtsrc vtune 10k
 ctune vtune 0 10p

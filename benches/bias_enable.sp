@@ -3,7 +3,7 @@ bias_enable: bias start-up after en rises with the supply up, loaded as the core
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
-xbias en iref vbn istr vdd 0 vco_bias
+xbias en iref vbn vbs istr vdd 0 vco_bias
 
 * tail reference, gate filter and tail gate
 xref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16

@@ -4,7 +4,7 @@ gm: small-signal admittance of the gm cell at its operating point
 .include cells/vco_var.spice
 
 vsup vdd 0 {vdd}
-xbias vdd iref vbn istr vdd 0 vco_bias
+xbias vdd iref vbn vbs istr vdd 0 vco_bias
 xgm outp outn iref vbn vdd 0 vco_gm
 * string load of the bias, as in the core
 xvar varp varn vtune istr vdd 0 vco_var

@@ -1,12 +1,12 @@
 noise: phase-noise estimate from .noise, the tank's Q and the varactor bias paths
 .include cells/vco.spice
-.param b0=0 b1=0 b2=0
+.param b0=0 b1=0 b2=0 corner_index=-1 vint0=0 vhold=0 rhold=1e12
 
 * supply through a regulator's output resistance and the package
 vsup vsource 0 {vdd}
 rfeed vsource vfeed 1
 lfeed vfeed vdd 1n
-xdut outp outn vtune band0 band1 band2 en vdd 0 vco
+xdut outp outn vtune band0 band1 band2 en aac vdd 0 vco
 
 * divider inputs
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -19,6 +19,8 @@ rtune vtsrc vtune 10k noisy=0
 ctune vtune 0 10p
 ven ensrc 0 {vdd}
 ren ensrc en 1k
+vaac aacsrc 0 {vdd}
+raac aacsrc aac 1k
 vb0 b0src 0 {b0*vdd}
 rb0 b0src band0 1k
 vb1 b1src 0 {b1*vdd}
@@ -77,10 +79,26 @@ blowmid ulowmid 0 v = v(ulow) - v(umid)
 blowhigh ulowhigh 0 v = v(ulow) - v(uhigh)
 bmidhigh umidhigh 0 v = v(umid) - v(uhigh)
 
+* loop part: the integrator held through a noiseless resistor (open, 1 Tohm, elsewhere), and both
+* detector gates raised by a current across their bias resistors so that the detector sits at
+* its regulating balance at the operating point; detbias is in uA
+.ic v(xdut.xcore.xamp.vint)={vint0}
+vhold holdsrc 0 {vhold}
+rhold holdsrc xdut.xcore.xamp.vint {rhold} noisy=0
+vdetbias detbias 0 0
+bdetp xdut.xcore.xamp.vgb xdut.xcore.xamp.gatep i=v(detbias) * 1e-6
+bdetn xdut.xcore.xamp.vgb xdut.xcore.xamp.gaten i=v(detbias) * 1e-6
+bdetect detect 0 v = v(xdut.xcore.xamp.vpeak) - v(xdut.xcore.xamp.vset)
+iint 0 xdut.xcore.xamp.vint dc 0 ac 0
+vcorner cornerindex 0 {corner_index}
+btemper celsius 0 v=temper
+
 .control
 set num_threads=1
 * the default sparse solver, because KLU breaks .noise
 option sparse
+.include benches/integrator_ic.inc
+.include benches/corner_index.inc
 
 * lone resistor
 noise v(rcheck) icheck lin 3 0.9meg 1.1meg
@@ -89,7 +107,7 @@ let density = onoise_spectrum[1]
 let referred = inoise_spectrum[1]
 echo "$&density $&referred" > resistor.txt
 destroy all
-save v(outp) v(outn) v(coilp) v(coiln) v(ulow) v(umid) v(uhigh)
+save v(outp) v(outn) v(coilp) v(coiln) v(ulow) v(umid) v(uhigh) v(detect) v(xdut.xcore.xamp.vint) vhold#branch
 
 foreach band 0 7
   if $band = 7
@@ -101,6 +119,9 @@ foreach band 0 7
     alterparam b1 = 0
     alterparam b2 = 0
   end
+  set code = $band
+.include benches/settled_start.inc
+  alterparam rhold = 1e12
   reset
 
   * tank and inductor impedances at the operating point
@@ -172,6 +193,44 @@ foreach band 0 7
     end
     let vd = v(outp) - v(outn)
     wrdata band{$band}_run{$run}.dat vd v(ulow) v(umid) v(uhigh)
+    destroy all
+  end
+
+  * loop part at the settled integrator voltage: the gate offset that balances the detector,
+  * the integrator node's impedance and the noise current into it at 1 MHz
+  alterparam vhold = $vint_settled
+  alterparam rhold = 100
+  reset
+  dc vdetbias 0 60 0.25
+  let balance = -1
+  meas dc balance when v(detect)=0 cross=1
+  set balance = "$&balance"
+  echo "$vint_settled $vint_slope $balance" > band{$band}_loop.txt
+  alter vdetbias dc = $balance
+  alter @iint[acmag] = 1
+  ac lin 3 0.9meg 1.1meg
+  let zint_re = real(v(xdut.xcore.xamp.vint))
+  let zint_im = imag(v(xdut.xcore.xamp.vint))
+  wrdata band{$band}_zint.dat zint_re zint_im
+  alter @iint[acmag] = 0
+  noise v(xdut.xcore.xamp.vint) itank lin 3 0.9meg 1.1meg
+  setplot previous
+  let density = onoise_spectrum[1]
+  echo "$&density" >> band{$band}_loop.txt
+  destroy all
+
+  * oscillating runs with the integrator held 5 mv either side of its settled voltage,
+  * which move the amplitude by a few percent as a set-point change would
+  foreach side 0 1
+    let held = $vint_settled - 0.005 + 0.01 * $side
+    alterparam vhold = $&held
+    alterparam rhold = 1
+    reset
+    tran 8p 60n 40n 8p
+    let vd = v(outp) - v(outn)
+    let into = vhold#branch
+    wrdata band{$band}_held{$side}.dat vd into v(detect)
+    echo "$&held band{$band}_held{$side}.dat" >> band{$band}_loop.txt
     destroy all
   end
 end

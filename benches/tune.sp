@@ -1,11 +1,13 @@
 tune: lowest and highest band at five tuning voltages
 .include cells/vco.spice
-.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1
 .include benches/vco_fixture.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch
+.include benches/integrator_ic.inc
+.include benches/corner_index.inc
+save v(outp) v(outn) v(vdd) vsup#branch vtsrc#branch v(xdut.xcore.xamp.vint)
 * varactor gates and channels, for the oxide voltage
 save v(xdut.xcore.xvar.gate1p) v(xdut.xcore.xvar.chan1p) v(xdut.xcore.xvar.gate1n) v(xdut.xcore.xvar.chan1n) v(xdut.xcore.xvar.gate2p) v(xdut.xcore.xvar.chan2p) v(xdut.xcore.xvar.gate2n) v(xdut.xcore.xvar.chan2n) v(xdut.xcore.xvar.gate3p) v(xdut.xcore.xvar.chan3p) v(xdut.xcore.xvar.gate3n) v(xdut.xcore.xvar.chan3n) v(xdut.xcore.xvar.gate4p) v(xdut.xcore.xvar.chan4p) v(xdut.xcore.xvar.gate4n) v(xdut.xcore.xvar.chan4n) v(xdut.xcore.xvar.gate5p) v(xdut.xcore.xvar.chan5p) v(xdut.xcore.xvar.gate5n) v(xdut.xcore.xvar.chan5n) v(xdut.xcore.xvar.gate6p) v(xdut.xcore.xvar.chan6p) v(xdut.xcore.xvar.gate6n) v(xdut.xcore.xvar.chan6n) v(xdut.xcore.xvar.gate7p) v(xdut.xcore.xvar.chan7p) v(xdut.xcore.xvar.gate7n) v(xdut.xcore.xvar.chan7n)
 foreach band 0 7
@@ -20,6 +22,8 @@ foreach band 0 7
       alterparam b1 = 0
       alterparam b2 = 0
     end
+    set code = $band
+.include benches/settled_start.inc
     reset
     * dc vtune current from the operating point, because the varactors still
     * move charge through the source as the swing settles at the end of the run
@@ -35,8 +39,8 @@ foreach band 0 7
       let oxide = (oxide + across + abs(oxide - across)) / 2
     end
     let leak = 0 * vd + $tune_current
-    wrdata tune_{$band}_{$vt}.dat vd isup oxide v(vdd) leak
-    echo "$band $vt tune_{$band}_{$vt}.dat" >> points.txt
+    wrdata tune_{$band}_{$vt}.dat vd isup oxide v(vdd) leak v(xdut.xcore.xamp.vint)
+    echo "$band $vt tune_{$band}_{$vt}.dat $vint_settled $vint_slope" >> points.txt
   end
 end
 .endc

@@ -3,7 +3,7 @@
 vsup vsource 0 {vdd}
 rfeed vsource vfeed 1
 lfeed vfeed vdd 1n
-xdut outp outn vtune band0 band1 band2 en vdd 0 vco
+xdut outp outn vtune band0 band1 band2 en aac vdd 0 vco
 
 * divider inputs
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -15,6 +15,8 @@ rtune vtsrc vtune {rsource}
 ctune vtune 0 10p
 ven ensrc 0 {enable * vdd}
 ren ensrc en 1k
+vaac aacsrc 0 {regulate * vdd}
+raac aacsrc aac 1k
 vb0 b0src 0 {b0*vdd}
 rb0 b0src band0 1k
 vb1 b1src 0 {b1*vdd}
@@ -24,3 +26,10 @@ rb2 b2src band2 1k
 
 * small fixed kick from the operating point
 ikick outn outp pwl(0 0 0.2n 20u 0.7n 20u 0.9n 0)
+
+* integrating mim started at vint0, and what the settled-start tables need
+* a corner_index given by signoff follows the deck and overrides this default
+.param corner_index=-1 vint0=0
+.ic v(xdut.xcore.xamp.vint)={vint0}
+vcorner cornerindex 0 {corner_index}
+btemper celsius 0 v=temper

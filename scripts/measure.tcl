@@ -175,6 +175,20 @@ proc measure::maximum {time values start stop} {
     return $high
 }
 
+# largest distance of values from a reference between start and stop
+proc measure::largest_deviation {time values reference start stop} {
+    set largest ""
+    foreach t $time v $values {
+        if {$t >= $start && $t <= $stop && ($largest eq "" || abs($v - $reference) > $largest)} {
+            set largest [expr {abs($v - $reference)}]
+        }
+    }
+    if {$largest eq ""} {
+        error "no samples between $start and $stop s"
+    }
+    return $largest
+}
+
 proc measure::average {time values start stop} {
     set area 0.0
     set span 0.0
@@ -242,24 +256,55 @@ proc measure::envelope {time values} {
     return $peaks
 }
 
-proc measure::t90 {time values enable final_start} {
-    set peaks [envelope $time $values]
+# mean of the envelope's peaks from start to stop, or to the end
+proc measure::final_amplitude {time values start {stop ""}} {
     set final {}
-    foreach {t peak} $peaks {
-        if {$t >= $final_start} {
+    foreach {t peak} [envelope $time $values] {
+        if {$t >= $start && ($stop eq "" || $t <= $stop)} {
             lappend final $peak
         }
     }
     if {[llength $final] < 4} {
-        error "fewer than four peaks after $final_start s"
+        error "fewer than four peaks after $start s"
     }
-    set final_amplitude [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
-    foreach {t peak} $peaks {
+    return [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
+}
+
+# largest |v| in each window of the given width, as a list of window start and amplitude
+# unlike the envelope's peaks, a window of a stopped core reads near zero
+proc measure::amplitudes {time values width} {
+    set result {}
+    set begin [lindex $time 0]
+    set largest 0.0
+    foreach t $time v $values {
+        while {$t >= $begin + $width} {
+            lappend result $begin $largest
+            set begin [expr {$begin + $width}]
+            set largest 0.0
+        }
+        if {abs($v) > $largest} {
+            set largest [expr {abs($v)}]
+        }
+    }
+    return $result
+}
+
+# time from enable until the envelope first reaches 90% of a given final amplitude
+proc measure::t90_to {time values enable final_amplitude} {
+    if {$final_amplitude <= 0} {
+        error "final amplitude is not positive"
+    }
+    foreach {t peak} [envelope $time $values] {
         if {$t > $enable && $peak >= 0.9 * $final_amplitude} {
-            return [list [expr {$t - $enable}] $final_amplitude]
+            return [expr {$t - $enable}]
         }
     }
     error "amplitude never reached 90% of its final value"
+}
+
+proc measure::t90 {time values enable final_start} {
+    set final_amplitude [final_amplitude $time $values $final_start]
+    return [list [t90_to $time $values $enable $final_amplitude] $final_amplitude]
 }
 
 # time of the first edge of a pin waveform through threshold, rising or falling

@@ -5,12 +5,23 @@ namespace eval bench {
     variable low_hz 100e6
     variable levels {0.1 0.4 0.7 1.0 1.3 1.6 1.9 2.2}
     variable step_ns 8
+    variable loop_levels {0.3 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.6}
+    variable loop_step_ns 30
     variable periods 10
     variable tunes {0.2 0.4 0.525 0.65 0.775 0.9 1.025 1.15 1.275 1.4 1.6}
     variable bit_tune 0.9
     variable supply_step 0.1
     variable tune_points {0.4 0.65 0.9 1.15 1.4}
     variable band_points {0.4 1.4}
+    variable tail_coarse {0 0.2 0.3}
+    variable tail_fine {0.32 0.86 0.02}
+    variable corners {tt 0 ss_cold 1 ss_hot 2 ff_cold 3 ff_hot 4}
+}
+
+# the settled-start tables of the regulated benches, for a point of band code
+proc bench::settled_start {code} {
+    global root
+    return "set code = $code\n.include [file join $root benches settled_start.inc]\n"
 }
 
 # a deck fails on a non-zero exit or an error line in its log
@@ -65,10 +76,9 @@ echo "fit $&zr $&zi" >> inductor.txt
 }
 
 # core, bias and divider loads under a staircase drive with a floating common mode
-proc bench::core_deck {runs} {
+proc bench::core_deck {runs corner_index levels step_ns} {
+    global root
     variable fit_hz
-    variable levels
-    variable step_ns
     set corners {}
     set k 0
     foreach level $levels {
@@ -81,10 +91,12 @@ proc bench::core_deck {runs} {
     }
     lappend corners [expr {$k * $step_ns}]n [lindex $levels end]
     set stop [expr {$k * $step_ns}]n
-    append text [head "model block: core under a sinusoidal drive"] {.param vt=0.9 b0=0 b1=0 b2=0 extra=0
-xcore outp outn vtune band0 band1 band2 en iref vbn istr vdd 0 vco_core
-xbias en iref vbn istr vdd 0 vco_bias
+    append text [head "model block: core under a sinusoidal drive"] {.param vt=0.9 b0=0 b1=0 b2=0 extra=0 vint0=0
+.ic v(xcore.xamp.vint)={vint0}
+xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vdd 0 vco_core
+xbias en iref vbn vbs istr vdd 0 vco_bias
 vsup vdd 0 {vdd + extra}
+raac vdd aac 1k
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 vtsrc vtsrc 0 {vt}
@@ -102,19 +114,25 @@ rb2 b2src band2 1k
 } "vamp amp 0 pwl([join $corners { }])\n" \
 "bdp outp cm v = v(amp) / 2 * sin(2 * pi * $fit_hz * time)\n" \
 "bdn cm outn v = v(amp) / 2 * sin(2 * pi * $fit_hz * time)\n" {
+
+* runs start at band 0's settled integrator, so a bit's table is the bank alone,
+* and the current run at band 7's, for the pairs' capacitance at a lower tail
 .control
 set num_threads=1
-save v(outp) v(outn) v(cm) bdp#branch bdn#branch
-}
+save v(outp) v(outn) v(cm) bdp#branch bdn#branch v(xcore.xamp.vint)
+} ".include [file join $root benches integrator_ic.inc]\n" "set corner_index = $corner_index\n"
     foreach run $runs {
-        lassign $run label code tune extra
+        lassign $run label code tune extra start
+        if {$start eq ""} {
+            set start 0
+        }
         append text "alterparam vt = $tune\n"
         foreach bit {0 1 2} {
             append text "alterparam b$bit = [expr {($code >> $bit) & 1}]\n"
         }
-        append text "alterparam extra = $extra\n" "reset\n" "tran 4p $stop 0 4p\n" "linearize\n" \
+        append text "alterparam extra = $extra\n" [settled_start $start] "reset\n" "tran 4p $stop 0 4p\n" "linearize\n" \
             "let vd = v(outp) - v(outn)\n" "let id = -(bdp#branch + bdn#branch) / 2\n" "let cm = v(cm)\n" \
-            "wrdata stair_$label.dat vd id cm\n" "destroy all\n"
+            "wrdata stair_$label.dat vd id cm\n" "wrdata loop_$label.dat v(xcore.xamp.vint)\n" "destroy all\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -122,8 +140,9 @@ save v(outp) v(outn) v(cm) bdp#branch bdn#branch
 
 # bias start: core supply current after en rises
 proc bench::bias_deck {} {
-    append text [head "model block: bias start"] {xcore outp outn vtune 0 0 0 en iref vbn istr vcore 0 vco_core
-xbias en iref vbn istr vbias 0 vco_bias
+    append text [head "model block: bias start"] {xcore outp outn vtune 0 0 0 en aac iref vbn vbs istr vcore 0 vco_core
+xbias en iref vbn vbs istr vbias 0 vco_bias
+raac vcore aac 1k
 vcore vcore 0 {vdd}
 vbias vbias 0 {vdd}
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -147,24 +166,63 @@ wrdata bias.dat icore enable
     return $text
 }
 
+# core current with the integrator held, and with aac low, at the operating point
+proc bench::tail_deck {vdd} {
+    variable tail_coarse
+    variable tail_fine
+    append text [head "model block: tail against the integrator"] {.param regulate=1 hold=0
+xcore outp outn vtune 0 0 0 en aac iref vbn vbs istr vcore 0 vco_core
+xbias en iref vbn vbs istr vbias 0 vco_bias
+xind outp outn ct 0 vco_ind
+vcore vcore 0 {vdd}
+vbias vbias 0 {vdd}
+ren vbias en 1k
+vaac aacsrc 0 {regulate * vdd}
+raac aacsrc aac 1k
+vtsrc vtsrc 0 0.9
+rtune vtsrc vtune 10k
+
+* characterisation only: the integrator node is forced from outside
+vhold xcore.xamp.vint 0 {hold}
+
+.control
+set num_threads=1
+}
+    # the tail falls steeply around the settled points, so the table is fine there
+    lassign $tail_fine first last spacing
+    set levels $tail_coarse
+    for {set step 0} {$first + $step * $spacing <= $last + 1e-9} {incr step} {
+        lappend levels [expr {$first + $step * $spacing}]
+    }
+    lappend levels 1.0 $vdd
+    foreach level $levels {
+        set level [format %.4f $level]
+        append text "alterparam hold = $level\n" "reset\n" "op\n" "let icore = -vcore#branch\n" \
+            "echo \"$level \$&icore\" >> tail.txt\n"
+    }
+    append text "alterparam hold = 0\n" "alterparam regulate = 0\n" "reset\n" "op\n" "let icore = -vcore#branch\n" \
+        "echo \"open \$&icore\" > open.txt\n" ".endc\n.end\n"
+    return $text
+}
+
 # the transistor transients, one per distinct point
 proc bench::transient_deck {points} {
     global root
     append text [head "model transistors: tune and bands points"] \
         ".include \"[file join $root cells vco.spice]\"\n" \
-        ".param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0\n" \
+        ".param vt=0.9 rail=0 enable=1 regulate=1 rsource=10k b0=0 b1=0 b2=0\n" \
         ".include \"[file join $root benches vco_fixture.spice]\"\n" {
 .control
 set num_threads=1
-save v(outp) v(outn)
-}
+} ".include [file join $root benches integrator_ic.inc]\n" ".include [file join $root benches corner_index.inc]\n" \
+        "save v(outp) v(outn)\n"
     foreach point $points {
         lassign $point code tune
         append text "alterparam vt = $tune\n"
         foreach bit {0 1 2} {
             append text "alterparam b$bit = [expr {($code >> $bit) & 1}]\n"
         }
-        append text "reset\n" "tran 4p 80n 65n 4p\n" "let vd = v(outp) - v(outn)\n" "wrdata tran_${code}_$tune.dat vd\n"
+        append text [settled_start $code] "reset\n" "tran 4p 80n 65n 4p\n" "let vd = v(outp) - v(outn)\n" "wrdata tran_${code}_$tune.dat vd\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -194,6 +252,8 @@ proc bench::run {folder corner vdd temperature} {
     variable supply_step
     variable tune_points
     variable band_points
+    variable loop_levels
+    variable loop_step_ns
 
     # inductor
     spice $folder inductor [inductor_deck]
@@ -209,7 +269,12 @@ proc bench::run {folder corner vdd temperature} {
         lappend runs [list bit$bit [expr {1 << $bit}] $bit_tune 0]
     }
     lappend runs [list supply 0 $bit_tune $supply_step]
-    spice $folder core [core_deck $runs]
+    lappend runs [list current 0 $bit_tune 0 7]
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "no settled-start entry for corner $corner"
+    }
+    spice $folder core [core_deck $runs [dict get $corners $corner] $levels $step_ns]
     set steps [llength $levels]
     foreach run $runs {
         set label [lindex $run 0]
@@ -230,6 +295,27 @@ proc bench::run {folder corner vdd temperature} {
     }]
     set common [lindex $reference 3 3]
 
+    # integrator slope against a drive held long enough for the detector's hold to follow
+    spice $folder detector [core_deck [list [list detector 0 $bit_tune 0]] [dict get $corners $corner] $loop_levels $loop_step_ns]
+    lassign [fit::loop_rates [file join $folder loop_detector.dat] [expr {$loop_step_ns * 1e-9}] [llength $loop_levels]] vint_fit rates
+
+    # tail against the integrator
+    spice $folder tail [tail_deck $vdd]
+    set tail [fit::read_tail [file join $folder tail.txt]]
+    set open [fit::read_values [file join $folder open.txt] {open}]
+    set i_open [dict get $open open]
+
+    # tables per ampere of tail, from the run started at band 7's integrator voltage
+    lassign [measure::read_columns [file join $folder loop_current.dat] 1] - start_current
+    set step_current [expr {[fit::tail_at $tail [lindex $start_current 0]] - [fit::tail_at $tail $vint_fit]}]
+    if {abs($step_current) < 1e-5} {
+        error "the current run moved the tail by only [expr {$step_current * 1e6}] uA"
+    }
+    set current [lmap low $table(current) base $reference {
+        list [lindex $base 0] 0 [expr {([lindex $low 2] - [lindex $base 2]) / $step_current}] \
+            0 [expr {([lindex $low 4] - [lindex $base 4]) / $step_current}]
+    }]
+
     # bias start
     spice $folder bias [bias_deck]
     lassign [bias_delay [file join $folder bias.dat]] t_bias i_core
@@ -238,9 +324,10 @@ proc bench::run {folder corner vdd temperature} {
     set c_mid [expr {[lindex $reference 3 2] + $c_inductor}]
     set scalars [list VDD_FIT $vdd L_DIFF $inductance R_SERIES $resistance C_INDUCTOR $c_inductor \
         G_SUBSTRATE $g_substrate OMEGA_FIT $omega_fit V_COMMON $common T_BIAS $t_bias \
-        A_NOISE [fit::noise_amplitude $temperature $c_mid]]
+        A_NOISE [fit::noise_amplitude $temperature $c_mid] VINT_FIT $vint_fit VINT_TOP [lindex $tail end 0] \
+        I_TAIL_OPEN $i_open]
     set channel [open [file join $folder vco_fit.sv] w]
-    puts -nonewline $channel [fit::package $corner $scalars $tunes $levels $core $bits $supply]
+    puts -nonewline $channel [fit::package $corner $scalars $tunes $levels $core $bits $supply $tail $loop_levels $rates $current]
     close $channel
 
     # model at the compared points and over the band plan
@@ -322,6 +409,13 @@ proc bench::run {folder corner vdd temperature} {
     puts [format "r_series_ohm = %.4f" $resistance]
     puts [format "core_current_ma = %.4f" [expr {$i_core * 1e3}]]
     puts [format "bias_delay_ns = %.3f" [expr {$t_bias * 1e9}]]
+    set crossing [fit::zero_crossing $loop_levels $rates]
+    if {$crossing ne ""} {
+        puts [format "set_point_vpp = %.4f" [expr {2 * $crossing}]]
+    } else {
+        puts "set_point_vpp not measured: the integrator slope keeps one sign over the drive levels"
+    }
+    puts [format "tail_open_ma = %.4f" [expr {$i_open * 1e3}]]
     puts [format "error_tune_max_pct = %.4f" $tune_worst]
     puts [format "error_bands_max_pct = %.4f" $band_worst]
     puts [format "error_max_pct = %.4f" [expr {max($tune_worst, $band_worst)}]]

@@ -256,6 +256,107 @@ proc noise::resistor_ratio {density referred kelvin} {
     return [expr {$density * $density / (4 * $boltzmann * $kelvin * $resistance)}]
 }
 
+# integrator start and slope, detector balance, noise density at 1 MHz, and the two held runs
+proc noise::read_loop {path} {
+    set lines {}
+    foreach line [split [measure::read_text $path] \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] != 4} {
+        error "$path: expected 4 lines, got [llength $lines]"
+    }
+    lassign $lines settled density first second
+    if {[llength $settled] != 3 || [llength $density] != 1 || [llength $first] != 2 || [llength $second] != 2} {
+        error "$path: bad layout"
+    }
+    foreach field [concat $settled $density [lindex $first 0] [lindex $second 0]] {
+        if {![string is double -strict $field]} {
+            error "$path: not a number: $field"
+        }
+    }
+    lassign $settled voltage slope balance
+    if {$voltage < 0} {
+        error "no settled integrator voltage for this corner and band"
+    }
+    if {$balance < 0} {
+        error "the detector did not balance at the operating point"
+    }
+    return [dict create settled $voltage balance $balance density $density held [list $first $second]]
+}
+
+# amplitude, frequency, integrator current and detector input over the last window of a held run
+proc noise::held_figures {path} {
+    variable window
+    lassign [measure::read_columns $path 3] time differential current detect
+    set stop [lindex $time end]
+    set start [expr {$stop - $window}]
+    if {$start < [lindex $time 0]} {
+        error "$path: record shorter than one window"
+    }
+    return [dict create \
+        amplitude [expr {[measure::peak_to_peak $time $differential $start $stop] / 2.0}] \
+        frequency [measure::frequency [measure::rising_crossings $time $differential] $start $stop] \
+        current [measure::average $time $current $start $stop] \
+        detect [measure::average $time $detect $start $stop]]
+}
+
+# the loop's share of the phase noise at the offset
+# the noise current into the integrator is referred to the amplitude by the held runs' current per
+# volt of amplitude, passed by the closed loop 1 / (1 + jf/fc) with fc = g / (2 pi C) (g from the held
+# runs, C from the node's impedance), and turned into frequency by the held runs' slope
+proc noise::loop_level {impedance density voltages runs} {
+    variable offset
+    lassign $impedance resistance reactance
+    lassign $voltages low high
+    lassign $runs first second
+    if {$high <= $low} {
+        error "held voltages must rise: $low then $high"
+    }
+    set magnitude [expr {hypot($resistance, $reactance)}]
+    if {$magnitude <= 0 || $reactance >= 0} {
+        error "the integrator node shows no capacitance"
+    }
+    set omega [expr {2 * acos(-1) * $offset}]
+    set capacitance [expr {-$reactance / ($magnitude * $magnitude) / $omega}]
+    set current_noise [expr {$density / $magnitude}]
+    set amplitude_step [expr {[dict get $second amplitude] - [dict get $first amplitude]}]
+    if {abs($amplitude_step) < 1e-4} {
+        error [format "the held runs moved the amplitude by %.2g V" $amplitude_step]
+    }
+    set per_amplitude [expr {([dict get $second current] - [dict get $first current]) / $amplitude_step}]
+    set per_integrator [expr {abs(([dict get $second current] - [dict get $first current]) / ($high - $low))}]
+    set sensitivity [expr {([dict get $second frequency] - [dict get $first frequency]) / $amplitude_step}]
+    if {$per_amplitude == 0 || $per_integrator == 0} {
+        error "the held runs show no integrator current step"
+    }
+    set crossover [expr {$per_integrator / (2 * acos(-1) * $capacitance)}]
+    set transfer [expr {1.0 / sqrt(1 + pow($offset / $crossover, 2))}]
+    set amplitude_noise [expr {$current_noise / abs($per_amplitude)}]
+    set frequency_noise [expr {pow($sensitivity * $amplitude_noise * $transfer, 2)}]
+    if {$frequency_noise <= 0} {
+        error "the loop shows no frequency noise"
+    }
+    return [dict create level [tune_level $frequency_noise] capacitance $capacitance crossover $crossover \
+        transfer $transfer amplitude_noise $amplitude_noise sensitivity $sensitivity]
+}
+
+proc noise::loop_part {folder band} {
+    set loop [read_loop [file join $folder band${band}_loop.txt]]
+    lassign [measure::read_columns [file join $folder band${band}_zint.dat] 2] frequencies resistance reactance
+    if {[llength $frequencies] != 3} {
+        error "band $band: expected the integrator impedance at three frequencies"
+    }
+    set runs {}
+    set voltages {}
+    foreach held [lsort -real -index 0 [dict get $loop held]] {
+        lappend voltages [lindex $held 0]
+        lappend runs [held_figures [file join $folder [lindex $held 1]]]
+    }
+    return [loop_level [list [lindex $resistance 1] [lindex $reactance 1]] [dict get $loop density] $voltages $runs]
+}
+
 proc noise::band {folder band kelvin} {
     set runs {}
     foreach run {0 1 2 3 4 5 6} {
@@ -283,9 +384,13 @@ proc noise::band {folder band kelvin} {
         lappend groups [tune_level [expr {$k * $k * [lindex $row $index]}]]
     }
 
+    set loop [loop_part $folder $band]
+    set loop_level [dict get $loop level]
+
     return [dict create band $band f0 $f0 amplitude $amplitude rp $resistance q $q \
         coil_q [dict get $tank coil_q] series_g [dict get $tank series_g] factor $factor \
-        tank_level $tank_level tune_level $tune_level total [power_sum $tank_level $tune_level] \
+        tank_level $tank_level tune_level $tune_level loop_level $loop_level loop $loop \
+        total [power_sum $tank_level $tune_level $loop_level] \
         sensitivities $sensitivities group_levels $groups]
 }
 
@@ -307,6 +412,7 @@ proc noise::print_band {result prefix} {
     puts [format "%spn_1mhz_dbc = %.2f" $prefix [dict get $result total]]
     puts [format "%spn_tank_dbc = %.2f" $prefix [dict get $result tank_level]]
     puts [format "%spn_tune_dbc = %.2f" $prefix [dict get $result tune_level]]
+    puts [format "%spn_loop_dbc = %.2f" $prefix [dict get $result loop_level]]
     puts [format "%sq_tank = %.3f" $prefix [dict get $result q]]
     puts [format "%snoise_factor = %.3f" $prefix [dict get $result factor]]
     puts [format "%sf0_ghz = %.5f" $prefix [expr {[dict get $result f0] / 1e9}]]
@@ -325,6 +431,10 @@ proc print_noise {folder temperature} {
         puts [format "band %d: inductor Q %.2f, series loss %.3f mS, gate sensitivity per unit %.2f %.2f %.2f MHz/V (low mid high), groups alone %.1f %.1f %.1f dBc/Hz" \
             $band [dict get $result coil_q] [expr {[dict get $result series_g] * 1e3}] \
             [expr {$low / 1e6}] [expr {$mid / 1e6}] [expr {$high / 1e6}] $low_level $mid_level $high_level]
+        set loop [dict get $result loop]
+        puts [format "band %d loop: integrator %.2f pF, crossover %.1f kHz, transfer at 1 MHz %.4f, amplitude noise %.3g V/rtHz, %.1f MHz/V of amplitude" \
+            $band [expr {[dict get $loop capacitance] * 1e12}] [expr {[dict get $loop crossover] / 1e3}] [dict get $loop transfer] \
+            [dict get $loop amplitude_noise] [expr {[dict get $loop sensitivity] / 1e6}]]
         noise::print_band $result "band${band}_"
     }
 

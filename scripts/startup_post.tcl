@@ -1,13 +1,43 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# t90 from enable (half supply at the en pin) to 90% of the final amplitude
+# t90 from enable (half supply at the en pin) to 90% of the regulated amplitude of the settled run
 proc print_startup {folder supply} {
+    set path [file join $folder settled.txt]
+    set fields [string trim [measure::read_text $path]]
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
+        error "$path: expected the integrator's settled voltage and slope"
+    }
+    lassign $fields settled slope
+    if {$settled < 0} {
+        error "no settled integrator voltage for band 0 at this corner"
+    }
+    lassign [measure::read_columns [file join $folder startup_settled.dat] 2] settled_time settled_differential settled_integrator
+    set drift [measure::largest_deviation $settled_time $settled_integrator $settled [lindex $settled_time 0] [lindex $settled_time end]]
+    puts [format "settled run: integrator within %.2f mV (%.3f MHz) of its settled %.4f V" [expr {$drift * 1e3}] [expr {abs($drift * $slope) / 1e6}] $settled]
+    set settled_start [expr {[lindex $settled_time end] - 20e-9}]
+    set regulated [measure::final_amplitude $settled_time $settled_differential $settled_start]
+
     lassign [measure::read_columns [file join $folder startup.dat] 2] time differential enable
     set edge [measure::edge_time $time $enable [expr {$supply / 2.0}]]
-    set final_start [expr {[lindex $time end] - 50e-9}]
-    lassign [measure::t90 $time $differential $edge $final_start] delay amplitude
-    puts [format "amplitude_final_v = %.4f" $amplitude]
+    set delay [measure::t90_to $time $differential $edge $regulated]
+    set end_amplitude [measure::final_amplitude $time $differential [expr {[lindex $time end] - 20e-9}]]
+    set largest [measure::maximum $time [lmap v $differential {expr {abs($v)}}] $edge [lindex $time end]]
+
+    lassign [measure::read_columns [file join $folder startup_stress.dat] 5] stress_time varactor switch nmos pmos integrator
+    set groups {}
+    foreach name {varactor switch nmos pmos} values [list $varactor $switch $nmos $pmos] {
+        dict set groups $name [measure::maximum $stress_time $values [lindex $stress_time 0] [lindex $stress_time end]]
+    }
+    set stress_max [tcl::mathfunc::max {*}[dict values $groups]]
+
+    puts [format "amplitude_final_v = %.4f" $regulated]
+    puts [format "amplitude_end_v = %.4f" $end_amplitude]
+    puts [format "overshoot_pct = %.2f" [expr {100.0 * ($largest - $regulated) / $regulated}]]
     puts [format "t90_ns = %.3f" [expr {$delay * 1e9}]]
+    dict for {name value} $groups {
+        puts [format "stress_%s_v = %.4f" $name $value]
+    }
+    puts [format "stress_max_v = %.4f" $stress_max]
 }
 
 measure::main [info script] print_startup SIGNOFF_VDD

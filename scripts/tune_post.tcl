@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# figures of the tune and bands benches from the files that the deck wrote
+# figures of the tune, bands, rails and edges benches from the files that the deck wrote
+# each point lists band, vtune, file, the integrator's settled voltage and the frequency slope (Hz/V) against it
 proc read_points {folder} {
     set path [file join $folder points.txt]
     set points {}
@@ -8,7 +9,8 @@ proc read_points {folder} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 5 || ![string is integer -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]
+            || ![string is double -strict [lindex $line 3]] || ![string is double -strict [lindex $line 4]]} {
             error "$path: bad line: $line"
         }
         lappend points $line
@@ -19,34 +21,52 @@ proc read_points {folder} {
     return $points
 }
 
-proc measure_point {folder file} {
-    lassign [measure::read_columns [file join $folder $file] 5] time differential supply stress rail tune_current
-    set stop [lindex $time end]
-    set start [expr {$stop - 2 * $measure::window_ns * 1e-9}]
-    set swing [measure::peak_to_peak $time $differential $start $stop]
-    set current [expr {-[measure::average $time $supply $start $stop]}]
-    set peak [measure::maximum $time $stress $start $stop]
-    set ripple [measure::peak_to_peak $time $rail $start $stop]
-    set leak [expr {abs([measure::average $time $tune_current $start $stop])}]
-    if {[catch {measure::settled_frequency $time $differential} frequency]} {
-        return [list "" $swing $current $peak $ripple $leak $frequency]
+# largest distance of the integrator from its settled voltage over the record, and that distance in Hz
+proc integrator_drift {time integrator settled slope} {
+    if {$settled < 0} {
+        error "no settled integrator voltage for this corner and band"
     }
-    return [list $frequency $swing $current $peak $ripple $leak ""]
+    set excursion [measure::largest_deviation $time $integrator $settled [lindex $time 0] [lindex $time end]]
+    return [list $excursion [expr {abs($excursion * $slope)}]]
+}
+
+proc measure_point {folder file settled slope} {
+    lassign [measure::read_columns [file join $folder $file] 6] time differential supply stress rail tune_current integrator
+    set stop [lindex $time end]
+    set begin [expr {$stop - 2 * $measure::window_ns * 1e-9}]
+    set swing [measure::peak_to_peak $time $differential $begin $stop]
+    set current [expr {-[measure::average $time $supply $begin $stop]}]
+    set peak [measure::maximum $time $stress $begin $stop]
+    set ripple [measure::peak_to_peak $time $rail $begin $stop]
+    set leak [expr {abs([measure::average $time $tune_current $begin $stop])}]
+    set figures [list $swing $current $peak $ripple $leak]
+    if {[catch {integrator_drift $time $integrator $settled $slope} drift]} {
+        return [list "" {*}$figures "" $drift]
+    }
+    lassign $drift excursion drift_hz
+    if {[catch {measure::settled_frequency $time $differential} frequency]} {
+        return [list "" {*}$figures $drift_hz $frequency]
+    }
+    if {$drift_hz > $measure::settle_mhz * 1e6} {
+        return [list "" {*}$figures $drift_hz [format "integrator drift %.2f mV, %.3f MHz" [expr {$excursion * 1e3}] [expr {$drift_hz / 1e6}]]]
+    }
+    return [list $frequency {*}$figures $drift_hz ""]
 }
 
 proc tune_figures {folder} {
     set results {}
     set failed 0
     foreach point [read_points $folder] {
-        lassign $point band tune file
-        lassign [measure_point $folder $file] frequency swing current peak ripple leak problem
+        lassign $point band tune file settled slope
+        lassign [measure_point $folder $file $settled $slope] frequency swing current peak ripple leak drift problem
+        set drift_text [expr {$drift eq "" ? "" : [format "  drift %.3f MHz" [expr {$drift / 1e6}]]}]
         if {$problem ne ""} {
             incr failed
             puts [format "point band %d vtune %.2f V failed: %s" $band $tune $problem]
         } else {
-            puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}]]
+            puts [format "point band %d vtune %.2f V  %.4f GHz  %.3f Vpp  %.3f mA%s" $band $tune [expr {$frequency / 1e9}] $swing [expr {$current * 1e3}] $drift_text]
         }
-        dict lappend results $band [list $tune $frequency $swing $current $peak $ripple $leak]
+        dict lappend results $band [list $tune $frequency $swing $current $peak $ripple $leak $drift]
     }
     return [list $results $failed]
 }
@@ -73,6 +93,7 @@ proc print_summary {results failed} {
     set peaks {}
     set ripples {}
     set leaks {}
+    set drifts {}
     dict for {band points} $results {
         foreach point $points {
             if {[lindex $point 1] ne ""} {
@@ -83,6 +104,9 @@ proc print_summary {results failed} {
             lappend peaks [lindex $point 4]
             lappend ripples [lindex $point 5]
             lappend leaks [lindex $point 6]
+            if {[lindex $point 7] ne ""} {
+                lappend drifts [lindex $point 7]
+            }
         }
     }
     puts "failed_points = $failed"
@@ -90,7 +114,11 @@ proc print_summary {results failed} {
         puts [format "f_min_ghz = %.5f" [expr {[tcl::mathfunc::min {*}$frequencies] / 1e9}]]
         puts [format "f_max_ghz = %.5f" [expr {[tcl::mathfunc::max {*}$frequencies] / 1e9}]]
     }
+    if {$drifts ne ""} {
+        puts [format "drift_max_mhz = %.4f" [expr {[tcl::mathfunc::max {*}$drifts] / 1e6}]]
+    }
     puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
+    puts [format "swing_max_vpp = %.4f" [tcl::mathfunc::max {*}$swings]]
     puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
     puts [format "vox_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
     puts [format "ripple_max_mv = %.3f" [expr {[tcl::mathfunc::max {*}$ripples] * 1e3}]]

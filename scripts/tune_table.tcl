@@ -6,8 +6,8 @@ proc tune_rows {folder} {
     set rows {}
     set previous {}
     foreach point $points {
-        lassign $point band tune file
-        lassign [measure_point $folder $file] frequency swing current peak ripple leak problem
+        lassign $point band tune file settled slope
+        lassign [measure_point $folder $file $settled $slope] frequency swing current peak ripple leak drift problem
         set kvco ""
         if {$previous ne "" && [lindex $previous 0] == $band} {
             lassign $previous previous_band previous_tune previous_frequency

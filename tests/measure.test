@@ -84,6 +84,42 @@ test average-empty {an empty window fails} -body {
     measure::average {0 1 2} {0 1 2} 5 6
 } -returnCodes error -match glob -result {no samples*}
 
+test deviation-either-sign {the largest distance from a reference, below or above it} -body {
+    list [measure::largest_deviation {0 1 2 3} {0.60 0.62 0.55 0.60} 0.6 0 3] [measure::largest_deviation {0 1 2 3} {0.60 0.55 0.62 0.60} 0.6 0 3]
+} -result {0.04999999999999993 0.04999999999999993}
+
+test deviation-empty {a window without samples fails} -body {
+    measure::largest_deviation {0 1 2} {0 1 2} 0 5 6
+} -returnCodes error -match glob -result {no samples*}
+
+test amplitudes-stopped {1 ns windows of a sine that stops for 3 ns read its amplitude, then zero, then its amplitude} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        lappend time $t
+        lappend values [expr {($t >= 3e-9 && $t < 6e-9 ? 0.0 : 0.5) * sin(2 * acos(-1) * 2.4e9 * $t)}]
+    }
+    set result {}
+    foreach {begin amplitude} [measure::amplitudes $time $values 1e-9] {
+        lappend result [expr {round($amplitude * 100) / 100.0}]
+    }
+    set result
+} -result {0.5 0.5 0.5 0.0 0.0 0.0 0.5 0.5}
+
+test t90-to-given {t90 against a given final amplitude, not the record's own} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 50000} {incr i} {
+        set t [expr {$i * 4e-12}]
+        set envelope [expr {$t < 20e-9 ? 0.0 : 1.0 * (1 - exp(-($t - 20e-9) / 20e-9))}]
+        lappend time $t
+        lappend values [expr {$envelope * sin(2 * acos(-1) * 2.4e9 * $t)}]
+    }
+    list [near [measure::t90_to $time $values 20e-9 0.5] [expr {-20e-9 * log(1 - 0.45)}] 0.3e-9] \
+        [near [measure::t90_to $time $values 20e-9 1.0] [expr {20e-9 * log(10)}] 0.3e-9]
+} -result {1 1}
+
 # kvco
 
 test kvco-ratio-known {slopes -200, -120, -80, -40 MHz/V give 5} -body {
@@ -176,17 +212,19 @@ proc capture_output {command args} {
 }
 
 
-proc write_band {folder band highest lowest {stress {1.2 1.2}}} {
+# two points of a band; the integrator starts at 0.6 V and moves by drift (V) in a straight line over the record
+proc write_band {folder band highest lowest {stress {1.2 1.2}} {drift {0 0}} {slope -200e6} {swings {0.4 0.4}}} {
     set channel [open [file join $folder points.txt] a]
-    foreach tune {0.4 1.4} frequency [list $highest $lowest] peak $stress {
-        lassign [sine $frequency 0.4 20e-9] time values
+    foreach tune {0.4 1.4} frequency [list $highest $lowest] peak $stress move $drift amplitude $swings {
+        lassign [sine $frequency $amplitude 20e-9] time values
         set supply [lmap t $time {expr {-3.0e-3}}]
         set oxide [lmap t $time {expr {$peak * abs(sin(2 * acos(-1) * 2.4e9 * $t))}}]
         set rail [lmap t $time {expr {1.8 + 0.02 * sin(2 * acos(-1) * 4.8e9 * $t)}}]
         set leak [lmap t $time {expr {$tune > 1.0 ? -2.5e-6 : 0.0}}]
+        set integrator [lmap t $time {expr {0.6 + $move * $t / 20e-9}}]
         set name tune_${band}_$tune.dat
-        write_columns [file join $folder $name] $time $values $supply $oxide $rail $leak
-        puts $channel "$band $tune $name"
+        write_columns [file join $folder $name] $time $values $supply $oxide $rail $leak $integrator
+        puts $channel "$band $tune $name 0.6 $slope"
     }
     close $channel
 }
@@ -257,10 +295,80 @@ test tune-failed-point {a point that does not settle is counted and its band has
         lappend values [expr {sin($phase)}]
     }
     set flat [lmap t $time {expr {0.0}}]
-    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat $flat $flat
+    set integrator [lmap t $time {expr {0.6}}]
+    write_columns [file join $folder tune_7_0.4.dat] $time $values $flat $flat $flat $flat $integrator
     set text [capture_output print_tune $folder]
     list [regexp {failed_points = 1} $text] [regexp {kvco_ratio_high =} $text] [regexp {kvco_ratio_low =} $text]
 } -result {1 0 1}
+
+# integrator drift
+
+test drift-known {2 mV at 200 MHz/V is 0.4 MHz and passes, 3 mV is 0.6 MHz and fails} -body {
+    set folder [makeDirectory drift_known]
+    write_band $folder 0 2.35e9 2.30e9 {1.2 1.2} {0.002 -0.003}
+    set text [capture_output print_points $folder]
+    list [regexp {failed_points = 1} $text] [regexp {drift_max_mhz = 0.6000} $text] \
+        [regexp {band 0 vtune 0.40 V  2.3500 GHz.*drift 0.400 MHz} $text] \
+        [regexp {band 0 vtune 1.40 V failed: integrator drift 3.00 mV, 0.600 MHz} $text]
+} -result {1 1 1 1}
+
+test drift-either-order {the larger drift is taken wherever it is, whatever its sign} -body {
+    set first [makeDirectory drift_first]
+    write_band $first 0 2.35e9 2.30e9 {1.2 1.2} {-0.001 0.0005}
+    write_band $first 7 2.70e9 2.62e9 {1.2 1.2} {0.0002 0.0}
+    set second [makeDirectory drift_second]
+    write_band $second 0 2.35e9 2.30e9 {1.2 1.2} {0.0002 0.0}
+    write_band $second 7 2.70e9 2.62e9 {1.2 1.2} {0.0005 -0.001}
+    list [regexp {drift_max_mhz = 0.2000} [capture_output print_points $first]] [regexp {drift_max_mhz = 0.2000} [capture_output print_points $second]]
+} -result {1 1}
+
+test drift-slope-sign {a positive slope converts the drift the same way} -body {
+    set folder [makeDirectory drift_slope_sign]
+    write_band $folder 0 2.35e9 2.30e9 {1.2 1.2} {0.002 0.0} 200e6
+    regexp {drift_max_mhz = 0.4000} [capture_output print_points $folder]
+} -result 1
+
+test drift-no-entry {a point with no settled start voltage fails} -body {
+    set folder [makeDirectory drift_no_entry]
+    write_band $folder 0 2.35e9 2.30e9
+    set channel [open [file join $folder points.txt] w]
+    puts $channel "0 0.4 tune_0_0.4.dat -1 0"
+    puts $channel "0 1.4 tune_0_1.4.dat 0.6 -200e6"
+    close $channel
+    set text [capture_output print_points $folder]
+    list [regexp {failed_points = 1} $text] [regexp {vtune 0.40 V failed: no settled integrator voltage} $text]
+} -result {1 1}
+
+test drift-old-points {a points list without start voltage and slope fails} -body {
+    set folder [makeDirectory drift_old_points]
+    write_band $folder 0 2.35e9 2.30e9
+    set channel [open [file join $folder points.txt] w]
+    puts $channel "0 0.4 tune_0_0.4.dat"
+    close $channel
+    read_points $folder
+} -returnCodes error -match glob -result {*bad line*}
+
+test drift-no-integrator {a record without the integrator column fails} -body {
+    set folder [makeDirectory drift_no_column]
+    lassign [sine 2.4e9 0.4 20e-9] time values
+    write_columns [file join $folder tune_0_0.4.dat] $time $values $values $values $values $values
+    measure_point $folder tune_0_0.4.dat 0.6 -200e6
+} -returnCodes error -match glob -result {*expected 12 fields*}
+
+test swing-bounds {the smallest and largest swing over the points, in either order} -body {
+    set first [makeDirectory swing_first]
+    write_band $first 0 2.35e9 2.30e9 {1.2 1.2} {0 0} -200e6 {0.55 0.9}
+    write_band $first 7 2.70e9 2.62e9 {1.2 1.2} {0 0} -200e6 {0.7 0.8}
+    set second [makeDirectory swing_second]
+    write_band $second 0 2.35e9 2.30e9 {1.2 1.2} {0 0} -200e6 {0.8 0.7}
+    write_band $second 7 2.70e9 2.62e9 {1.2 1.2} {0 0} -200e6 {0.9 0.55}
+    set result {}
+    foreach folder [list $first $second] {
+        set text [capture_output print_points $folder]
+        lappend result [regexp {swing_min_vpp = 1.100} $text] [regexp {swing_max_vpp = 1.800} $text]
+    }
+    set result
+} -result {1 1 1 1}
 
 test tail-change {1.9, 2.0 and 2.1 mA over the steps is a 10% change} -body {
     set folder [makeDirectory tail_change]

@@ -140,7 +140,7 @@ test fit-values-absent {a value that the run did not write fails} -body {
 
 test fit-model-read {the model's points are read with their kind} -body {
     fit::read_model [file join $::cases model_points.log]
-} -result {{compare 0 0.4000 2.2459000e+09 9.90000e-01} {plan 7 1.4000 2.5689000e+09 1.24000e+00}}
+} -result {{compare 0 0.4000 2.2459000e+09 9.90000e-01 3.12000e-01} {plan 7 1.4000 2.5689000e+09 1.24000e+00 2.87000e-01}}
 
 test fit-model-garbled {a garbled model line fails} -body {
     fit::read_model [file join $::cases model_garbled.log]
@@ -149,7 +149,7 @@ test fit-model-garbled {a garbled model line fails} -body {
 test fit-model-still {a point where the model does not oscillate fails} -body {
     set path [file join $::scratch still.log]
     set channel [open $path w]
-    puts $channel "point compare 3 0.9000 0.0000000e+00 0.00000e+00"
+    puts $channel "point compare 3 0.9000 0.0000000e+00 0.00000e+00 0.00000e+00"
     close $channel
     fit::read_model $path
 } -returnCodes error -match glob -result {*does not oscillate*}
@@ -201,6 +201,79 @@ test fit-package-order {table entries are placed row by row} -body {
     set core_h [string range $text $start [string first endfunction $text $start]]
     list [regexp {2: return 3e-12;} $core_c] [regexp {i \* 2 \+ j} $core_c] [regexp {5: return 1e-13;} $bit_c] [regexp {L_DIFF = 2e-09;} $text] [regexp {3: return 7e-06;} $core_h]
 } -result {1 1 1 1 1}
+
+test fit-package-loop {tail and integrator tables follow the amplitude ones} -body {
+    set text [fit::package tt {VINT_FIT 0.5} {0.4} {0.1 1.0} {{{0.1 0 0 0 0} {1.0 0 0 0 0}}} {{} {} {}} {} {{0 6e-3} {0.9 1e-3}} {0.6 0.8} {-2e5 3e5}]
+    list [regexp {TAIL_POINTS = 2;} $text] [regexp {1: return 0.9;} $text] [regexp {LOOP_POINTS = 2;} $text] \
+        [regexp {function automatic real loop_amp\(input int n\);\s+case \(n\)\s+0: return 0.6;} $text] \
+        [regexp {function automatic real loop_rate\(input int n\);\s+case \(n\)\s+0: return -200000;\s+1: return 300000;} $text]
+} -result {1 1 1 1 1}
+
+test fit-slope-sign {a falling ramp reads its negative slope, a rising one its positive} -body {
+    set time {}
+    set falling {}
+    set rising {}
+    for {set n 0} {$n <= 40} {incr n} {
+        lappend time [expr {$n * 1e-9}]
+        lappend falling [expr {0.8 - 2e6 * $n * 1e-9}]
+        lappend rising [expr {0.1 + 5e5 * $n * 1e-9}]
+    }
+    list [format %.3g [fit::slope $time $falling 10e-9 30e-9]] [format %.3g [fit::slope $time $rising 10e-9 30e-9]]
+} -result {-2e+06 5e+05}
+
+test fit-loop-rates {each step's second half gives its own slope} -body {
+    set path [file join $::scratch loop.dat]
+    set channel [open $path w]
+    for {set n 0} {$n <= 160} {incr n} {
+        set t [expr {$n * 0.1e-9}]
+        set v [expr {$t < 8e-9 ? 0.6 - 1e6 * $t : 0.592 + 3e6 * ($t - 8e-9)}]
+        puts $channel "$t $v"
+    }
+    close $channel
+    lassign [fit::loop_rates $path 8e-9 2] start rates
+    list [format %.3f $start] [lmap rate $rates {format %.3g $rate}]
+} -result {0.600 {-1e+06 3e+06}}
+
+test fit-loop-short {a record that stops before its last step fails} -body {
+    set path [file join $::scratch loop_short.dat]
+    set channel [open $path w]
+    for {set n 0} {$n <= 50} {incr n} {
+        puts $channel "[expr {$n * 0.1e-9}] 0.6"
+    }
+    close $channel
+    fit::loop_rates $path 8e-9 2
+} -returnCodes error -match glob -result {*before its last step}
+
+test fit-zero-crossing {the set point falls between the levels whose slopes change sign} -body {
+    list [format %.3f [fit::zero_crossing {0.6 0.8 1.0} {-3e5 -1e5 3e5}]] [fit::zero_crossing {0.6 0.8} {2e5 3e5}] \
+        [format %.3f [fit::zero_crossing {0.6 0.8 1.0} {-3e5 1e5 3e5}]]
+} -result {0.850 {} 0.750}
+
+test fit-tail-at {the tail table interpolates and holds at its ends} -body {
+    set table {{0 6e-3} {0.5 3e-3} {1.0 1e-3}}
+    lmap level {-0.2 0.25 0.75 1.5} {format %.2g [fit::tail_at $table $level]}
+} -result {0.006 0.0045 0.002 0.001}
+
+test fit-tail-read {the tail table reads in order} -body {
+    set path [file join $::scratch tail.txt]
+    set channel [open $path w]
+    puts $channel "0 6.1e-3\n0.9 1.2e-3"
+    close $channel
+    fit::read_tail $path
+} -result {{0 6.1e-3} {0.9 1.2e-3}}
+
+test fit-tail-garbled {a garbled or falling tail table fails} -body {
+    set path [file join $::scratch tail_bad.txt]
+    set channel [open $path w]
+    puts $channel "0.9 1.2e-3\n0 6.1e-3"
+    close $channel
+    set falling [catch {fit::read_tail $path} message]
+    set channel [open $path w]
+    puts $channel "0 6.1e-3\n0.9 ma"
+    close $channel
+    set garbled [catch {fit::read_tail $path} other]
+    list $falling [string match "*does not rise" $message] $garbled [string match "*bad line*" $other]
+} -result {1 1 1 1}
 
 proc write_bias {path final} {
     set channel [open $path w]

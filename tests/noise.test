@@ -252,6 +252,38 @@ test resistor-garbled {a garbled resistor file fails} -body {
 
 # the whole bench
 
+# a held run of 11 ns: sine, integrator current and detector input
+proc write_held {path frequency amplitude current} {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 2200} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend time $t
+        lappend values [expr {$amplitude * sin(2 * $::pi * $frequency * $t)}]
+    }
+    set count [llength $time]
+    write_pairs $path $time $values [lrepeat $count $current] [lrepeat $count 0.0]
+}
+
+# loop files of one band: 100 ohm with 8 pF at the integrator, 2 pA/rtHz into it, and held runs at
+# 0.645 and 0.655 V with 0.60 and 0.66 V of amplitude, -0.05 and -0.15 uA, f0 and f0 - 3 MHz
+# crossover 1e-5 / (2 pi 8 pF) = 198.9 kHz, transfer 0.1951, amplitude noise 1.2 uV/rtHz, -50 MHz/V
+proc write_loop {folder band f0 {order {0 1}}} {
+    set omega [expr {2 * $::pi * 1e6}]
+    set conductance 0.01
+    set susceptance [expr {$omega * 8e-12}]
+    set magnitude [expr {$conductance * $conductance + $susceptance * $susceptance}]
+    set resistance [expr {$conductance / $magnitude}]
+    set reactance [expr {-$susceptance / $magnitude}]
+    write_pairs [file join $folder band${band}_zint.dat] {0.9e6 1e6 1.1e6} [lrepeat 3 $resistance] [lrepeat 3 $reactance]
+    set density [expr {2e-12 * hypot($resistance, $reactance)}]
+    write_held [file join $folder band${band}_held0.dat] $f0 0.60 -0.05e-6
+    write_held [file join $folder band${band}_held1.dat] [expr {$f0 - 3e6}] 0.66 -0.15e-6
+    set held [list "0.645 band${band}_held0.dat" "0.655 band${band}_held1.dat"]
+    write_text [file join $folder band${band}_loop.txt] "0.65 300e6 12.5\n$density\n[lindex $held [lindex $order 0]]\n[lindex $held [lindex $order 1]]\n"
+    return [expr {10 * log10(pow(50e6 * 1.2e-6 / sqrt(1 + pow(1e6 * 2 * $::pi * 8e-12 / 1e-5, 2)), 2) / 2e12)}]
+}
+
 proc write_band {folder band f0 amplitude factor sensitivities density} {
     global boltzmann pi
     set omega [expr {2 * $pi * $f0}]
@@ -289,25 +321,69 @@ proc write_band {folder band f0 amplitude factor sensitivities density} {
         set frequency_noise [expr {$frequency_noise + $k * $k * $density * $density}]
     }
     set tune_level [expr {10 * log10($frequency_noise / 2e12)}]
-    return [list $tank_level $tune_level]
+    set loop_level [write_loop $folder $band $f0]
+    return [list $tank_level $tune_level $loop_level]
 }
 
 test bench-known {two synthetic bands: the worse one and its two parts are printed} -body {
     set folder [makeDirectory bench_known]
-    lassign [write_band $folder 0 2.2e9 1.0 4.0 {1e7 1e7 2e6} 2e-7] tank0 tune0
-    lassign [write_band $folder 7 2.6e9 1.25 6.0 {1.5e7 1.5e7 4e6} 2e-7] tank7 tune7
+    lassign [write_band $folder 0 2.2e9 1.0 4.0 {1e7 1e7 2e6} 2e-7] tank0 tune0 loop0
+    lassign [write_band $folder 7 2.6e9 1.25 6.0 {1.5e7 1.5e7 4e6} 2e-7] tank7 tune7 loop7
     set text "[expr {sqrt(4 * $boltzmann * 300.15 * 16e3)}] [expr {sqrt(4 * $boltzmann * 300.15 * 16e3) / 16e3}]\n"
     write_text [file join $folder resistor.txt] $text
     set output [capture_output print_noise $folder 27]
     list [figure $output worst_band] \
         [near [figure $output pn_tank_dbc] $tank7 0.02] \
         [near [figure $output pn_tune_dbc] $tune7 0.02] \
-        [near [figure $output pn_1mhz_dbc] [noise::power_sum $tank7 $tune7] 0.02] \
+        [near [figure $output pn_1mhz_dbc] [noise::power_sum $tank7 $tune7 $loop7] 0.02] \
+        [near [figure $output pn_loop_dbc] $loop7 0.02] \
         [near [figure $output band0_pn_tune_dbc] $tune0 0.02] \
         [near [figure $output noise_factor] 6.0 0.01] \
         [near [figure $output amplitude_v] 1.25 0.002] \
         [near [figure $output resistor_noise_ratio] 1.0 1e-3]
-} -result {7 1 1 1 1 1 1 1}
+} -result {7 1 1 1 1 1 1 1 1}
+
+# loop part
+
+test loop-known {2 pA/rtHz, 1.67 uA/V of amplitude, 199 kHz crossover and -50 MHz/V give -101.6 dBc/Hz} -body {
+    set folder [makeDirectory loop_known]
+    set expected [write_loop $folder 0 2.4e9]
+    set loop [noise::loop_part $folder 0]
+    list [near [dict get $loop level] $expected 0.02] [near [dict get $loop level] -101.64 0.05] \
+        [relative [dict get $loop crossover] 198.94e3 1e-3] [relative [dict get $loop capacitance] 8e-12 1e-6] \
+        [relative [dict get $loop sensitivity] -50e6 1e-3]
+} -result {1 1 1 1 1}
+
+test loop-order {held runs listed in either order give the same level} -body {
+    set first [makeDirectory loop_first]
+    write_loop $first 0 2.4e9 {0 1}
+    set second [makeDirectory loop_second]
+    write_loop $second 0 2.4e9 {1 0}
+    near [dict get [noise::loop_part $first 0] level] [dict get [noise::loop_part $second 0] level] 1e-9
+} -result 1
+
+test loop-unbalanced {a detector that never balanced fails} -body {
+    set folder [makeDirectory loop_unbalanced]
+    write_loop $folder 0 2.4e9
+    set text [measure::read_text [file join $folder band0_loop.txt]]
+    write_text [file join $folder band0_loop.txt] [string map {"0.65 300e6 12.5" "0.65 300e6 -1"} $text]
+    noise::loop_part $folder 0
+} -returnCodes error -match glob -result {the detector did not balance*}
+
+test loop-no-entry {no settled integrator voltage fails} -body {
+    set folder [makeDirectory loop_no_entry]
+    write_loop $folder 0 2.4e9
+    set text [measure::read_text [file join $folder band0_loop.txt]]
+    write_text [file join $folder band0_loop.txt] [string map {"0.65 300e6 12.5" "-1 0 12.5"} $text]
+    noise::loop_part $folder 0
+} -returnCodes error -match glob -result {no settled integrator voltage*}
+
+test loop-garbled {a garbled loop file fails} -body {
+    set folder [makeDirectory loop_garbled]
+    write_loop $folder 0 2.4e9
+    file copy -force [file join $cases noise_loop_garbled.txt] [file join $folder band0_loop.txt]
+    noise::loop_part $folder 0
+} -returnCodes error -match glob -result {*not a number*}
 
 test bench-missing-band {a band whose files are missing fails the bench} -body {
     set folder [makeDirectory bench_missing]

@@ -28,9 +28,9 @@ proc write_point {folder band tune frequency {swing 1.0}} {
     }
     set flat [lmap t $time {expr {0.0}}]
     set name tune_${band}_$tune.dat
-    write_columns [file join $folder $name] $time $values $flat $flat $flat $flat
+    write_columns [file join $folder $name] $time $values $flat $flat $flat $flat $flat
     set channel [open [file join $folder points.txt] a]
-    puts $channel "$band $tune $name"
+    puts $channel "$band $tune $name 0.0 -200e6"
     close $channel
 }
 
@@ -97,9 +97,9 @@ test table-unsettled {a drifting point prints as unsettled and is counted} -body
         lappend values [expr {sin($phase)}]
     }
     set flat [lmap t $time {expr {0.0}}]
-    write_columns [file join $folder tune_0_0.9.dat] $time $values $flat $flat $flat $flat
+    write_columns [file join $folder tune_0_0.9.dat] $time $values $flat $flat $flat $flat $flat
     set channel [open [file join $folder points.txt] a]
-    puts $channel "0 0.9 tune_0_0.9.dat"
+    puts $channel "0 0.9 tune_0_0.9.dat 0.0 -200e6"
     close $channel
     lassign [capture_output print_tune_table $folder] text failed
     list $failed [regexp {0\.90\s+unsettled} $text]
@@ -113,7 +113,7 @@ test table-missing-point {a listed point without its waveform fails} -body {
     set folder [makeDirectory table_missing_point]
     write_point $folder 0 0.4 2.45e9
     set channel [open [file join $folder points.txt] a]
-    puts $channel "0 0.9 tune_0_0.9.dat"
+    puts $channel "0 0.9 tune_0_0.9.dat 0.0 -200e6"
     close $channel
     tune_rows $folder
 } -returnCodes error -match glob -result {missing waveform*}

@@ -9,7 +9,12 @@ package vco_fit;
   localparam real V_COMMON = 1.2;
   localparam real T_BIAS = 20.0e-9;
   localparam real A_NOISE = 1.0e-4;
+  localparam real VINT_FIT = 0.5;
+  localparam real VINT_TOP = 1.0;
+  localparam real I_TAIL_OPEN = 3.6e-3;
   localparam int TUNE_POINTS = 3;
+  localparam int TAIL_POINTS = 3;
+  localparam int LOOP_POINTS = 4;
   localparam int AMP_POINTS = 4;
 
   function automatic real tune_point(input int i);
@@ -52,6 +57,19 @@ package vco_fit;
     return 0.0;
   endfunction
 
+  // 0.02 pF more for each mA of tail above the fit point's 3 mA
+  function automatic real current_c(input int j);
+    return 2.0e-11;
+  endfunction
+
+  function automatic real current_g(input int j);
+    return 0.0;
+  endfunction
+
+  function automatic real current_h(input int j);
+    return 0.0;
+  endfunction
+
   function automatic real supply_c(input int j);
     return 0.05e-12;
   endfunction
@@ -61,5 +79,27 @@ package vco_fit;
   endfunction
   function automatic real supply_h(input int j);
     return 0.0;
+  endfunction
+
+  // 6, 3 and 1 mA at 0, 0.5 and 1 V, so aac low (3.6 mA) drives 1.2 times the fit point
+  function automatic real tail_vint(input int m);
+    return 0.5 * m;
+  endfunction
+
+  function automatic real tail_current(input int m);
+    case (m)
+      0: return 6.0e-3;
+      1: return 3.0e-3;
+      default: return 1.0e-3;
+    endcase
+  endfunction
+
+  // 0.4 V/us for each volt of swing above 1.5 V, on its own grid
+  function automatic real loop_amp(input int n);
+    return 0.5 * (n + 1);
+  endfunction
+
+  function automatic real loop_rate(input int n);
+    return 0.4e6 * (loop_amp(n) - 1.5);
   endfunction
 endpackage

@@ -1,0 +1,156 @@
+settle: settled integrator voltage of the regulated core at each band code
+.include cells/vco.spice
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1 vhold=0 rhold=1e12 ends_only=0
+.include benches/vco_fixture.spice
+
+* integrator held through 1 ohm in the bracketing runs, and left free in the long run
+* through 1 Tohm from its own start voltage
+vhold holdsrc 0 {vhold}
+rhold holdsrc xdut.xcore.xamp.vint {rhold}
+
+* ends_only=1 runs bands 0 and 7 alone, which is all that tune, rails, startup, loopstep and noise need
+vends endsonly 0 {ends_only}
+
+.control
+set num_threads=1
+.include benches/corner_index.inc
+let ends = v(endsonly)
+set ends_only = "$&ends"
+echo "$corner_index" > corner.txt
+save v(outp) v(outn) v(xdut.xcore.xamp.vint) v(xdut.xcore.xamp.vpeak) v(xdut.xcore.xamp.vset)
+
+* loop vectors live in the constant plot, because each analysis hides the plot before it
+setplot const
+compose holds values 0.2 0.45 0.7 0.95 1.2
+let count = length(holds)
+let errors = vector(count)
+
+* every band code at the five main corners, bands 0 and 7 at the crossings
+foreach code 0 1 2 3 4 5 6 7
+  setplot const
+  let wanted = (($corner_index lt 5) and ($ends_only eq 0)) or ($code eq 0) or ($code eq 7)
+  if wanted
+    let bit2 = floor($code / 4)
+    let bit1 = floor(($code - 4 * bit2) / 2)
+    let bit0 = $code - 4 * bit2 - 2 * bit1
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+
+    * detector error (vpeak less vset) at each held voltage; 9 V marks a failed measure
+    * the hold current would also carry the dead-zone charge, which the free loop does not balance
+    echo "" > settle_{$code}_held.txt
+    let k = 0
+    while k lt count
+      set index = "$&k"
+      let hold = holds[k]
+      set hold = "$&hold"
+      alterparam vhold = $hold
+      alterparam vint0 = $hold
+      alterparam rhold = 1
+      reset
+      tran 8p 60n 40n 8p
+      let held = 9
+      let into = v(xdut.xcore.xamp.vpeak) - v(xdut.xcore.xamp.vset)
+      meas tran held avg into from=50n to=60n
+      let vd = v(outp) - v(outn)
+      wrdata settle_{$code}_held{$index}.dat vd
+      echo "$hold $&held settle_{$code}_held{$index}.dat" >> settle_{$code}_held.txt
+      set held = "$&held"
+      setplot const
+      let errors[k] = $held
+      let k = k + 1
+    end
+
+    * first change of sign, interpolated; without one, the end with the smaller error
+    let start = holds[0]
+    if abs(errors[count - 1]) < abs(errors[0])
+      let start = holds[count - 1]
+    end
+    let found = 0
+    let k = 0
+    while k lt count - 1
+      if found = 0
+        if errors[k] * errors[k + 1] <= 0
+          let start = holds[k] + (holds[k + 1] - holds[k]) * errors[k] / (errors[k] - errors[k + 1])
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+
+    * two longer held runs 10 mv either side, for the slope and a closer start
+    echo "" > settle_{$code}_fine.txt
+    let offsets = vector(2)
+    let offsets[0] = start - 0.01
+    let offsets[1] = start + 0.01
+    let fine = vector(2)
+    let k = 0
+    while k lt 2
+      set index = "$&k"
+      let hold = offsets[k]
+      set hold = "$&hold"
+      alterparam vhold = $hold
+      alterparam vint0 = $hold
+      alterparam rhold = 1
+      reset
+      tran 8p 100n 80n 8p
+      let held = 9
+      let into = v(xdut.xcore.xamp.vpeak) - v(xdut.xcore.xamp.vset)
+      meas tran held avg into from=90n to=100n
+      let vd = v(outp) - v(outn)
+      wrdata settle_{$code}_fine{$index}.dat vd
+      echo "$hold $&held settle_{$code}_fine{$index}.dat" >> settle_{$code}_fine.txt
+      set held = "$&held"
+      setplot const
+      let fine[k] = $held
+      let k = k + 1
+    end
+    if fine[0] ne fine[1]
+      let closer = offsets[0] + (offsets[1] - offsets[0]) * fine[0] / (fine[0] - fine[1])
+      if abs(closer - start) < 0.05
+        let start = closer
+      end
+    end
+    set start = "$&start"
+    set found = "$&found"
+
+    * free run from there, then the settled voltage extrapolated from three 10 ns means 500 ns
+    * apart, as an exponential approach; no clean approach keeps the last mean
+    alterparam vhold = $start
+    alterparam vint0 = $start
+    alterparam rhold = 1e12
+    reset
+    tran 8p 1500n 480n 8p
+    let vint = v(xdut.xcore.xamp.vint)
+    let first = -1
+    let second = -1
+    let third = -1
+    meas tran first avg vint from=490n to=500n
+    meas tran second avg vint from=990n to=1000n
+    meas tran third avg vint from=1490n to=1500n
+    let settled = third
+    let curve = first + third - 2 * second
+    if first >= 0 & second >= 0 & third >= 0 & abs(curve) > 1e-6
+      let ratio = (third - second) / (second - first)
+      let limit = first * third - second * second
+      if ratio > 0 & ratio < 1 & abs(limit / curve - third) < 0.02
+        let settled = limit / curve
+      end
+    end
+    set settled = "$&settled"
+    echo "$&first $&second $&third $settled" > settle_{$code}_free.txt
+
+    * check run from the settled voltage, as long as a tune point, for the start-up dip
+    alterparam vhold = $settled
+    alterparam vint0 = $settled
+    reset
+    tran 8p 80n 0 8p
+    let vd = v(outp) - v(outn)
+    let vint = v(xdut.xcore.xamp.vint)
+    wrdata settle_{$code}.dat vd vint
+    echo "$code $settled $found settle_{$code}.dat settle_{$code}_fine.txt" >> points.txt
+  end
+end
+.endc
+.end
