@@ -4,22 +4,28 @@ module vco #(
   parameter real L_DIFF = vco_fit::L_DIFF,
   parameter real R_SERIES = vco_fit::R_SERIES,
   parameter real STEP_PS = 10.0,
-  parameter real UPDATE_PS = 50.0
+  parameter real UPDATE_PS = 50.0,
+  parameter real RATE_SCALE = 1.0
 ) (
   input  logic       en,
+  input  logic       aac,
   input  logic [2:0] band,
   input  real        vtune,
   input  real        vdd,
   output real        outp,
   output real        outn,
   output real        amplitude,
-  output real        frequency
+  output real        frequency,
+  output real        control
 );
   import vco_fit::*;
 
   localparam real PI = 3.14159265358979;
   localparam real STEP = STEP_PS * 1.0e-12;
   localparam real UPDATE = UPDATE_PS * 1.0e-12;
+
+  // tail current away from the fit point, for the pairs' capacitance
+  real tail_shift = 0.0;
 
   // table segments, held at the ends
   function automatic int amp_segment(input real swing);
@@ -73,6 +79,14 @@ module vco #(
     endcase
   endfunction
 
+  function automatic real current_entry(input int kind, input int j);
+    case (kind)
+      CAPACITANCE: return current_c(j);
+      CONDUCTANCE: return current_g(j);
+      default: return current_h(j);
+    endcase
+  endfunction
+
   function automatic real supply_entry(input int kind, input int j);
     case (kind)
       CAPACITANCE: return supply_c(j);
@@ -95,6 +109,7 @@ module vco #(
       if (code[k])
         total += (1.0 - v) * bit_entry(kind, k, j) + v * bit_entry(kind, k, j + 1);
     total += ((1.0 - v) * supply_entry(kind, j) + v * supply_entry(kind, j + 1)) * (supply - VDD_FIT);
+    total += ((1.0 - v) * current_entry(kind, j) + v * current_entry(kind, j + 1)) * tail_shift;
     return total;
   endfunction
 
@@ -137,11 +152,42 @@ module vco #(
   endfunction
 
   // envelope growth rate, zero where A = I1(A) R_p
-  function automatic real growth_rate(input real tune, input logic [2:0] code, input real swing, input real supply);
+  function automatic real growth_rate(input real tune, input logic [2:0] code, input real swing, input real supply, input real scale);
     real capacitance, omega;
     capacitance = tank_capacitance(tune, code, swing, supply);
     omega = tank_omega(capacitance);
-    return (drive_current(tune, code, swing, supply) / swing - tank_conductance(omega)) / (2.0 * capacitance);
+    return (scale * drive_current(tune, code, swing, supply) / swing - tank_conductance(omega)) / (2.0 * capacitance);
+  endfunction
+
+  // tail current at an integrator voltage, held at the ends of its table
+  function automatic real tail_at(input real level);
+    real share;
+    if (level <= tail_vint(0))
+      return tail_current(0);
+    for (int m = 0; m < TAIL_POINTS - 1; m++)
+      if (level < tail_vint(m + 1)) begin
+        share = (level - tail_vint(m)) / (tail_vint(m + 1) - tail_vint(m));
+        return (1.0 - share) * tail_current(m) + share * tail_current(m + 1);
+      end
+    return tail_current(TAIL_POINTS - 1);
+  endfunction
+
+  // integrator slope at a swing, from the detector's block run, held at the ends
+  function automatic real integrator_rate(input real swing);
+    real share;
+    if (swing <= loop_amp(0))
+      return RATE_SCALE * loop_rate(0);
+    for (int n = 0; n < LOOP_POINTS - 1; n++)
+      if (swing < loop_amp(n + 1)) begin
+        share = (swing - loop_amp(n)) / (loop_amp(n + 1) - loop_amp(n));
+        return RATE_SCALE * ((1.0 - share) * loop_rate(n) + share * loop_rate(n + 1));
+      end
+    return RATE_SCALE * loop_rate(LOOP_POINTS - 1);
+  endfunction
+
+  // the pairs' drive follows the tail current, measured at VINT_FIT
+  function automatic real drive_scale(input logic regulate, input real level);
+    return (regulate ? tail_at(level) : I_TAIL_OPEN) / tail_at(VINT_FIT);
   endfunction
 
   // envelope and frequency, updated on a slower clock than the waveform
@@ -151,6 +197,7 @@ module vco #(
   real omega = 0.0;
   real phase = 0.0;
   real since_enable = 0.0;
+  real integrator = 0.0;
 
   always #(UPDATE_PS / 2.0) update_clock = ~update_clock;
   always #(STEP_PS / 2.0) sample_clock = ~sample_clock;
@@ -159,15 +206,26 @@ module vco #(
     if (!en) begin
       since_enable = 0.0;
       swing = 0.0;
+      integrator = 0.0;
     end else begin
       since_enable = since_enable + UPDATE;
       if (since_enable >= T_BIAS) begin
         // growth starts from the tank's own thermal noise
         if (swing < A_NOISE)
           swing = A_NOISE;
-        swing = swing + growth_rate(vtune, band, swing, vdd) * swing * UPDATE;
+        swing = swing + growth_rate(vtune, band, swing, vdd, drive_scale(aac, integrator)) * swing * UPDATE;
+
+        // the integrator walks the tail down from its ceiling until the detector balances
+        if (aac)
+          integrator = integrator + integrator_rate(swing) * UPDATE;
+        if (integrator < 0.0)
+          integrator = 0.0;
+        if (integrator > VINT_TOP)
+          integrator = VINT_TOP;
       end
     end
+    control = integrator;
+    tail_shift = (aac ? tail_at(integrator) : I_TAIL_OPEN) - tail_at(VINT_FIT);
     omega = swing > 0.0 ? oscillation_omega(vtune, band, swing, vdd) : 0.0;
     amplitude = swing;
     frequency = omega / (2.0 * PI);
