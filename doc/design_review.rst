@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). R4 to R7 are cases measured on the first landed schematic at crossings of the specification's ranges and with inputs at and beyond their limits. R8 to R11 come from a fault hunt on the changed plan (the repairs R4 to R7 as first built), done by a reviewer with no part in it, who read the specification, the plan and the change and ran DC operating points, DC sweeps of vtune and single bench runs. Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). R4 to R7 are cases measured on the first landed schematic at crossings of the specification's ranges and with inputs at and beyond their limits. R8 to R11 come from a fault hunt on the changed plan (the repairs R4 to R7 as first built), done by a reviewer with no part in it, who read the specification, the plan and the change and ran DC operating points, DC sweeps of vtune and single bench runs. Rows 18 to 20 are measured runs of the drawn core before the amplitude loop, and rows 21 to 26 come from a reviewer with no part in the plan who read the specification, the plan's sections on the amplitude loop and the tuning path, the circuits and their results, and worked each case by hand. R12 to R17 come from a fault hunt on the amplitude loop as first built (cells of that revision, before the second pass on its set point), by a reviewer with no part in it, who read the specification, the plan, the frozen device table and the cells, and ran DC operating points, DC mismatch runs, an .ac of the actuator and short transients. Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,78 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Kept as it is. Every configuration simulates the extracted core, and the schematic of vco_core is used only for LVS, where ideal capacitors would fail. The design notes give the extracted loads against the old estimates.
      - every bench of signoff/vco.toml, signoff/vco_crossings.toml and signoff/vco_core.toml (extracted core)
+   * - 18
+     - From a stiff vtune at 1.4 V the mid varactors' bias (tclamp, a native follower in weak inversion near its knee) has its pole at 48 kHz (tt) to 375 kHz (ss_cold). Oscillating at ff_cold in band 0, 90% of a -2.7 MHz step appears only after 0.55 us.
+     - serious
+     - Not fixed in this revision. The mid and high groups get a passive tuning path in the next revision of vco_var.
+     - tuneport (row tuneport_pole, every corner, listed as unmet in signoff/pending)
+   * - 19
+     - The open-loop bias cannot hold the swing: 0.85 to 3.5 Vpp over the five corners and 0.735 Vpp at ff, 1.98 V, 85 C with res and cap high.
+     - serious
+     - The amplitude-regulation loop vco_amp.
+     - crossing_swing; regulated_swing_tune_low and _high, regulated_swing_bands_low and _high, crossing_regulated_swing_low and _high
+   * - 20
+     - The top of band 7 has 0.9% of margin at ff_cold, and 30 fF of added differential tank capacitance uses all of it.
+     - minor
+     - The detector loads each tank node through a 2 x 2 um MIM and sits off the tank bus, so the extraction adds about 4 fF per node. The frequency plan is recentred with the tuning path in the next revision.
+     - coverage_high, crossing_coverage_high; extracted tank load in the design notes
+   * - 21
+     - Steering the vbn replica's whole current moves the tail drain with the current (0.41 V at the ceiling at ss_cold, 0.04 V at the floor at ff_cold).
+     - serious
+     - The replica is steered by lvt fingers from vbn to vbs beside it, so its resistor keeps the whole current and the tail drain stays near 0.25 V.
+     - tail (tail_supply, every corner); tune and loopstep at ss_hot and ff_cold
+   * - 22
+     - No fixed floor both keeps ss_hot running and lets ff_cold band 7 regulate.
+     - serious
+     - The floor share is set by the geometry of the steered fingers (about 0.08 to 0.10 of the ceiling), and the loop must wind up from the floor and restart a stopped core. The restart at ss_hot in band 0 takes about 10 us (extrapolated), against the bench's 2 us record.
+     - loopstep (row loopstep_restart at tt, ss_hot and ff_cold, listed as unmet at ss_hot)
+   * - 23
+     - A passive feed leaves the low varactor group without a step near 0.4 V at the regulated swing.
+     - serious
+     - The low group keeps its level-shifted feed. The weights and taps were not set again in this revision, because the KVCO ratios hold at the regulated swing.
+     - tune (kvco_ratio_low, kvco_ratio_high)
+   * - 24
+     - The loop's noise reads zero at the DC operating point, where the detector sees no swing and the integrator sits at the ceiling.
+     - serious
+     - The noise bench computes the loop's part from vco_amp's input-referred noise, the closed loop's transfer at 1 MHz and the frequency's sensitivity to amplitude, and adds it to the estimate.
+     - noise (pn_loop_dbc, every corner)
+   * - 25
+     - Starting every regulated point at the ceiling breaks the two-window test and costs about 430 core-minutes of CI.
+     - serious
+     - Regulated points start with the integrator at its settled voltage from a generated table, and fail when its drift over the record, converted to frequency, exceeds 0.5 MHz.
+     - tune_settled, bands_settled, rails_settled, crossing_settled; CI time of the landing
+   * - 26
+     - A ceiling from a larger iref would break 4.5 mA at tt with aac low.
+     - minor
+     - The ceiling comes from the tail mirror (84 fingers against one), and aac low switches a fixed share beside the reference diode.
+     - openloop (row openloop_supply_current at tt)
+   * - R12
+     - The set point spread with corners (1.15 Vpp at ss_cold to 1.90 Vpp at ff_hot) and the detector's and transconductor's mismatch leave the 1.1 to 2.0 Vpp window: DC mismatch runs give 16 to 17 mV of detector offset (about 0.12 Vpp), and seed 30 at ss_cold settles near 0.70 Vpp.
+     - serious
+     - The set point is now a tap on a resistor string across the replica follower's gate-source voltage, which tracks the detector's gain, so the corners and crossings regulate between 1.44 and 1.65 Vpp. The detector and transconductor were not enlarged, and no mismatch row exists yet.
+     - regulated_swing rows and crossing_regulated_swing rows; a mismatch row is listed in signoff/pending
+   * - R13
+     - Restart from the floor at ss_hot in band 0 takes about 19.5 us with the first cut (about 10 us after the second pass), because the transconductor sinks only about 0.5 uA into the integrator while the core is stopped.
+     - serious
+     - Not fixed. A faster integrator and a wind-up stop were tried and dropped, because they made the start-up dip below 0.8 Vpp. A slew boost on a large negative error is the next attempt.
+     - loopstep (row loopstep_restart, listed as unmet)
+   * - R14
+     - With vtune at vdd (1.98 V) through 10 kOhm and en rising at ff_cold in band 7, the high-end varactor pair reached 2.20 V of oxide voltage for 34 ns, because the overload clamp's threshold sat too far above the set point.
+     - serious
+     - The clamp's threshold is now the lower tap of the set-point string. The first start-up peak at ff_cold band 7 with vtune at 0.9 V fell from 1.925 to 1.840 V between the tank nodes. The railed case was not rerun on the final cells.
+     - startup (row startup_stress, band 0 at 0.9 V); the railed start-up is listed in signoff/pending
+   * - R15
+     - aac falling while regulated at ss_hot in band 0 drops the swing from 1.43 to 0.59 Vpp for about 200 ns, because the open-loop share switches in at once while the steering gate keeps its charge.
+     - minor
+     - Not fixed. Discharging gatea and gateb with hold is the fix.
+     - openloop toggles aac at tt only; the ss_hot case is listed in signoff/pending
+   * - R16
+     - ff_cold band 7 regulates only 5 to 15 mV of detector error above the floor.
+     - minor
+     - The second pass moved the set point to 1.62 Vpp there, so the needed tail rose away from the floor. Not run with mismatch.
+     - bands at ff_cold (regulated_swing_bands_low)
+   * - R17
+     - The start-up bench's 400 ns record covers only the clamp-held plateau (0.6 to 1.3 us long), so it cannot show the loop's own settling.
+     - minor
+     - The start-up bench takes its final amplitude from a second, settled run, and the loopstep bench records the loop's settling.
+     - startup, loopstep

@@ -1,6 +1,6 @@
 # 2.4 GHz LC VCO core on SKY130
 
-A complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver. It covers 2.30 to 2.60 GHz in eight bands and runs from 1.62 to 1.98 V over -40 to 85 C. The tank is one centre-tapped symmetric inductor of 2.0 nH, driven differentially and modelled with the distributed capacitance model, so its substrate capacitance is charged at one third of what the usual single-ended pi model charges. Coarse tuning is a 3-bit switched MIM bank on static band pins, fine tuning is a set of inversion-mode pfet_01v8 varactors on vtune, and a beta-multiplier bias with its own start-up circuit sets the tail current.
+A complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver. It covers 2.30 to 2.60 GHz in eight bands and runs from 1.62 to 1.98 V over -40 to 85 C. The tank is one centre-tapped symmetric inductor of 2.0 nH, driven differentially and modelled with the distributed capacitance model, so its substrate capacitance is charged at one third of what the usual single-ended pi model charges. Coarse tuning is a 3-bit switched MIM bank on static band pins, fine tuning is a set of inversion-mode pfet_01v8 varactors on vtune, and a beta-multiplier bias with its own start-up circuit sets the ceiling of the tail current. An amplitude-regulation loop (vco_amp) holds the differential swing near 1.5 Vpp by steering the tail below that ceiling.
 
 ```
               vdd
@@ -13,8 +13,10 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
         +------+--------+   +vco_bank+    <- band[2:0]
                |            +--40fF--+    (divider input, in benches)
               vss
- en -> vco_bias (beta multiplier, start-up) -> iref, vbn, istr
+ en -> vco_bias (beta multiplier, start-up) -> iref, vbn, vbs, istr
  en -> vco_bank drivers (dividers off while en is low)
+ outp, outn -> vco_amp (peak detector, set point, integrator) -> steers iref and the vbn replica
+ aac -> vco_amp (high: regulated; low: fixed open-loop share)
 ```
 
 ## Results
@@ -75,22 +77,24 @@ The CI run took 18.9 minutes on 8 cores and 123 core-minutes in all (`/usr/bin/t
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for core and bias, fed through up to 1 ohm and 1 nH; the core carries about 20 pF of decoupling |
 | en | input | CMOS level | high runs the bias and the core; low leaves only leakage, the bank's plate dividers included |
 | vtune | input | 0.4 to 1.4 V, 0 to vdd safe | fine tuning from the loop filter, KVCO negative; a railed vtune overstresses no varactor, and the DC input current stays below 0.1 uA |
+| aac | input | CMOS level, static | high: the swing is regulated to its set point; low: open loop, with the tail at a fixed share of its ceiling (about 4 mA at tt) |
 | band0, band1, band2 | input | CMOS level, static | band 0 (000) is the lowest frequency, band 7 (111) the highest |
 | outp, outn | output | | tank nodes, each to be loaded by about 40 fF of divider input |
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. vco_core and vco_bias are drawn in `layout/vco_core.tcl` and `layout/vco_bias.tcl` and simulated from their extractions. vco_ind is simulated from its schematic.
+Each block is one hand-written SPICE subcircuit in `cells/`. Each drawn block has its own Magic script in `layout/` (vco_gm.tcl, vco_var.tcl, vco_bank.tcl, vco_decap.tcl, vco_amp.tcl and vco_bias.tcl), with shared drawing helpers in `layout/draw.tcl`, and `layout/vco_core.tcl` assembles the core. vco_core and vco_bias are simulated from their extractions, and vco_ind from its schematic.
 
 | Block | Contents |
 |---|---|
 | vco | top level: core, bias and inductor |
 | vco_ind | lumped distributed-capacitance model of the centre-tapped inductor, never drawn |
-| vco_core | vco_gm, vco_var, vco_bank and about 20 pF of supply decoupling; drawn |
-| vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail and its reference |
+| vco_core | vco_gm, vco_var, vco_bank, vco_amp and about 20 pF of supply decoupling; drawn |
+| vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail of 84 fingers and its one-finger reference |
 | vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and a native-follower clamp for the mid pairs |
 | vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches, drivers gated by en, and plate dividers |
-| vco_bias | beta multiplier, start-up, enable, iref, vbn replica and string current; drawn |
+| vco_amp | peak detector on outp and outn with a matched replica, set point on a resistor string, transconductor into a 9.8 pF integrating MIM, steering of iref and of the vbn replica, overload clamp, aac and en logic |
+| vco_bias | beta multiplier, start-up, enable, iref, vbn replica (its source vbs brought out) and string current; drawn |
 
 ## Use
 
