@@ -1,6 +1,6 @@
 settle: settled integrator voltage of the regulated core at each band code
 .include cells/vco.spice
-.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1 vhold=0 rhold=1e12 ends_only=0
+.param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1 vhold=0 rhold=1e12 ends_only=0 only_code=-1
 .include benches/vco_fixture.spice
 
 * integrator held through 1 ohm in the bracketing runs, and left free in the long run
@@ -11,11 +11,17 @@ rhold holdsrc xdut.xcore.xamp.vint {rhold}
 * ends_only=1 runs bands 0 and 7 alone, which is all that tune, rails, startup, loopstep and noise need
 vends endsonly 0 {ends_only}
 
+* only_code runs one band code alone, so the codes of a corner can run side by side
+* within memory; ngspice keeps every earlier plot of a run
+vonly onlycode 0 {only_code}
+
 .control
 set num_threads=1
 .include benches/corner_index.inc
 let ends = v(endsonly)
 set ends_only = "$&ends"
+let only = v(onlycode)
+set only_code = "$&only"
 echo "$corner_index" > corner.txt
 save v(outp) v(outn) v(xdut.xcore.xamp.vint) v(xdut.xcore.xamp.vpeak) v(xdut.xcore.xamp.vset)
 
@@ -28,7 +34,7 @@ let errors = vector(count)
 * every band code at the five main corners, bands 0 and 7 at the crossings
 foreach code 0 1 2 3 4 5 6 7
   setplot const
-  let wanted = (($corner_index lt 5) and ($ends_only eq 0)) or ($code eq 0) or ($code eq 7)
+  let wanted = ((($corner_index lt 5) and ($ends_only eq 0)) or ($code eq 0) or ($code eq 7)) and (($only_code lt 0) or ($code eq $only_code))
   if wanted
     let bit2 = floor($code / 4)
     let bit1 = floor(($code - 4 * bit2) / 2)

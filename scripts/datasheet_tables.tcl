@@ -199,6 +199,8 @@ proc sheet::main {root folder settling} {
         "phase noise at 1 MHz, estimate (dBc/Hz)" noise pn_1mhz_dbc %.1f
         "tank part of the estimate (dBc/Hz)" noise pn_tank_dbc %.1f
         "tuning part of the estimate (dBc/Hz)" noise pn_tune_dbc %.1f
+        "loop part of the estimate (dBc/Hz)" noise pn_loop_dbc %.1f
+        "set point of the model (Vpp)" model set_point_vpp %.3f
         "model error, worst point (%)" model error_max_pct %.2f
     }]
     set summary [table "Figures by corner" [linsert $corners 0 Figure] $rows]

@@ -13,7 +13,8 @@ proc settle::corner_of {folder} {
         error "$folder: unknown corner index '$index'"
     }
     set name [lindex $corners $index]
-    if {[file tail $folder] ne $name} {
+    # a run of one band code alone sits in a folder named after the corner and the code
+    if {[file tail $folder] ne $name && ![string match "${name}_only_code_*" [file tail $folder]]} {
         error "$folder: corner index $index is $name, not [file tail $folder]"
     }
     return $index
@@ -39,16 +40,18 @@ proc settle::table {folders} {
     set notes {}
     set unsettled {}
     set seen {}
+    set filled {}
     foreach folder $folders {
         set corner [corner_of $folder]
-        if {$corner in $seen} {
-            error "corner [lindex $corners $corner] given twice"
-        }
         lappend seen $corner
         set name [lindex $corners $corner]
         lappend notes "* $name: [netlist_of $folder]"
         foreach run [entries $folder] {
             set entry [expr {8 * $corner + [dict get $run code]}]
+            if {$entry in $filled} {
+                error "corner $name band [dict get $run code] given twice"
+            }
+            lappend filled $entry
             lset starts $entry [format %.5f [dict get $run start]]
             lset voltages $entry [format %.5f [dict get $run settled]]
             lset slopes $entry [format %.4g [dict get $run slope]]

@@ -178,7 +178,7 @@ test table-twice {the same corner given twice fails} -body {
     write_corner $folder 11
     write_band $folder 0
     settle::table [list $folder $folder]
-} -returnCodes error -match glob -result {corner sf given twice}
+} -returnCodes error -match glob -result {corner sf band * given twice}
 
 test table-garbled-corner {a garbled corner index fails} -body {
     set folder [makeDirectory fs]
