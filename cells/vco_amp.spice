@@ -64,10 +64,12 @@ xholdfl vfloor vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the string spans the replica's gate-source voltage, which falls when hot as the
 * detector's gain does. a unit current times a resistor rose 28 percent at ff_hot
 * xpset puts the string's one unit back into vgb
+* the drawn follower gates carry 8 to 12 fF of wiring, which lowers the detector's
+* slope to about two thirds of the schematic's, so the taps sit two thirds as high
 xpset vgb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtop vgb vclamp vss sky130_fd_pr__res_high_po w=0.35 l=181.6
-xrclamp vclamp vset vss sky130_fd_pr__res_high_po w=0.35 l=118
-xrset vset vfloor vss sky130_fd_pr__res_high_po w=0.35 l=87
+xrtop vgb vclamp vss sky130_fd_pr__res_high_po w=0.35 l=249.6
+xrclamp vclamp vset vss sky130_fd_pr__res_high_po w=0.35 l=79
+xrset vset vfloor vss sky130_fd_pr__res_high_po w=0.35 l=58
 xcset vset vfloor sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * transconductor, one unit a side, degenerated to about 2.4 us

@@ -211,7 +211,10 @@ proc tie {net x y1 y2} {
 }
 
 proc bus_x {net} {
-    global column
+    global column strap
+    if {[info exists strap] && [dict exists $strap $net]} {
+        return [dict get $strap $net]
+    }
     return [expr {-3.0 - 1.2 * [dict get $column $net]}]
 }
 

@@ -274,10 +274,10 @@ proc draw_amp {} {
         {xrota3 133.32 otamid2 otaset}
         {xrgate1 140 vgr vgrmid}
         {xrgate2 140 vgrmid vss}
-        {xrtop1 90.8 vgb vtopmid}
-        {xrtop2 90.8 vtopmid vclamp}
-        {xrclamp 118 vclamp vset}
-        {xrset 87 vset vfloor}
+        {xrtop1 124.8 vgb vtopmid}
+        {xrtop2 124.8 vtopmid vclamp}
+        {xrclamp 79 vclamp vset}
+        {xrset 58 vset vfloor}
     } {otapeak otamid1 otamid2 otaset vgr vgrmid vss vgb vtopmid vclamp vset vfloor}]
 
     # tail and replica steering with their diodes inside, shares of the reference diode, clamp output
@@ -373,7 +373,16 @@ proc draw_amp {} {
 
     set height [expr {$y + 4.0}]
     amp_columns
+
+    # The detector gates join their two channels by a strap beside the followers, not by a
+    # bus at the block's edge, because a bus's wiring would divide down their coupling MIMs.
+    set gates [list gatep [expr {$amp_axis - 3.3}] gaterep $amp_axis gaten [expr {$amp_axis + 3.3}]]
+    foreach {net x} $gates {dict unset column $net}
     set left [expr {[bus_x [lindex [dict keys $column] end]] - 1.3}]
+    foreach {net x} $gates {
+        dict set column $net local
+        dict set ::strap $net $x
+    }
     set right [expr {$width + 1.5}]
     set amp_points [amp_probe_points]
     wire {} $::amp_ports

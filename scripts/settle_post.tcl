@@ -103,10 +103,18 @@ proc settle::check_run {path settled} {
     set width [expr {$measure::window_ns * 1e-9}]
     set mean [measure::average $time $integrator $begin $end]
     set move [expr {[measure::average $time $integrator [expr {$end - $width}] $end] - [measure::average $time $integrator $begin [expr {$begin + $width}]]}]
+
+    # a check run whose two windows disagree still gives its dip, and marks the entry not settled
+    set steady [expr {![catch {measure::settled_frequency $time $differential $end} frequency]}]
+    if {!$steady} {
+        puts "$path: $frequency"
+        set frequency 0.0
+    }
     return [dict create \
         dip [expr {$mean - $settled}] \
         move $move \
-        frequency [measure::settled_frequency $time $differential $end] \
+        steady $steady \
+        frequency $frequency \
         swing [measure::peak_to_peak $time $differential [expr {$end - 2 * $width}] $end]]
 }
 
@@ -148,7 +156,7 @@ proc settle::entries {folder} {
         dict set run slope $slope
         dict set run move_mhz $move_mhz
         dict set run converged [converged [lrange $means 0 2] $settled]
-        dict set run ok [expr {[dict get $run converged] && $move_mhz <= $drift_max_mhz}]
+        dict set run ok [expr {[dict get $run converged] && [dict get $run steady] && $move_mhz <= $drift_max_mhz}]
         lappend result $run
     }
     return $result
