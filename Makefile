@@ -92,8 +92,9 @@ clean:
 	rm -rf build
 
 # settled integrator voltages of the regulated benches, outside CI: about 4.5 minutes of one core
-# per band code (eight at each main corner, two at each crossing and at tt at -40 and 85 C, where the
-# tail bench's mismatch rows run); SETTLE_FLAGS=--schematic runs the schematics
+# per band code (eight at each main corner, two at each crossing, band 0 at tt at -40 and 85 C, where
+# the tail bench's mismatch rows run); SETTLE_FLAGS=--schematic runs the schematics. Eight of the
+# whole-corner runs side by side run out of 24 GB: ngspice keeps every earlier plot of a run
 SETTLE_MAIN := tt ss_cold ss_hot ff_cold ff_hot
 SETTLE_CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_high_cold ff_rc_high_hot ss_rc_low_cold ss_rc_low_hot sf fs
 SETTLE_FLAGS ?=
@@ -108,10 +109,10 @@ settle-table: deps
 		$(SIGNOFF) sim signoff/vco_crossings.toml settle --corner $$corner -j 1 $(SETTLE_FLAGS) --out build/settle/$$corner || exit 1; \
 	done
 	@for temp in -40 85; do \
-		$(SIGNOFF) sim signoff/vco.toml settle --corner tt --at temp=$$temp -j 1 $(SETTLE_FLAGS) --out build/settle/tt_$$temp || exit 1; \
+		$(SIGNOFF) sim signoff/vco.toml settle --corner tt --at temp=$$temp --at only_code=0 -j 1 $(SETTLE_FLAGS) --out build/settle/tt_$$temp || exit 1; \
 	done
 	tclsh scripts/settle_table.tcl benches/integrator_ic.inc $(foreach corner,$(SETTLE_MAIN) $(SETTLE_CROSSINGS),build/settle/$(corner)/spec/settle/$(corner)) \
-		build/settle/tt_-40/spec/settle/tt_temp_-40.0 build/settle/tt_85/spec/settle/tt_temp_85.0
+		build/settle/tt_-40/spec/settle/*/ build/settle/tt_85/spec/settle/*/
 
 # the loop after a band change and the restart from the floor, outside CI: about 30 minutes
 # of one core per corner

@@ -14,7 +14,8 @@ proc settle::corner_of {folder} {
     }
     set name [lindex $corners $index]
     # a run of one band code alone sits in a folder named after the corner and the code
-    if {[file tail $folder] ne $name && ![string match "${name}_only_code_*" [file tail $folder]]} {
+    regsub {_only_code_[-0-9.]+} [file tail $folder] "" stripped
+    if {$stripped ne $name} {
         error "$folder: corner index $index is $name, not [file tail $folder]"
     }
     return $index

@@ -173,6 +173,22 @@ test table-wrong-folder {a folder whose name is not its corner fails} -body {
     settle::table [list $folder]
 } -returnCodes error -match glob -result {*corner index 0 is tt, not ff_hot}
 
+test table-one-code {runs of one band code each join into one corner, and a foreign folder name fails} -body {
+    set zero [makeDirectory tt_only_code_0.0]
+    write_corner $zero 0
+    write_band $zero 0
+    set seven [makeDirectory tt_only_code_7.0]
+    write_corner $seven 0
+    write_band $seven 7
+    lassign [settle::table [list $zero $seven]] text unsettled
+    regexp {compose vint_settled_table values ([^\n]*)} $text -> voltages
+    set voltages [string map {( "" ) ""} $voltages]
+    set wrong [makeDirectory ss_hot_only_code_0.0]
+    write_corner $wrong 0
+    write_band $wrong 0
+    list [lindex $voltages 0] [lindex $voltages 7] [catch {settle::table [list $wrong]} message] [string match "*is tt, not ss_hot_only_code_0.0" $message]
+} -result {0.65000 0.65000 1 1}
+
 test table-twice {the same corner given twice fails} -body {
     set folder [makeDirectory sf]
     write_corner $folder 11

@@ -107,6 +107,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
 
+`make settle-table` runs the settle bench at every corner and writes `benches/integrator_ic.inc`, the settled integrator voltage of each corner and band code from which every regulated point starts. It takes about 4.5 minutes of one core per band code and must be run again after any change to the core, the bias or their layouts. `make loopstep-long` records the loop after a band change and the restart from the floor at tt, ss_hot and ff_cold into build/loopstep, about 30 minutes of one core per corner.
+
 `make settling` runs the bandstep bench at the five corners into build/settling, about 10 minutes of one core per corner, because its records are too long for CI. `make tables` then writes the datasheet's tables in `doc/tables/` from the run folders of a whole run and of `make settling`.
 
 `make plots` draws the datasheet figures in `doc/plots/` from the run folders of a whole run (`PLOT_RUNS`, by default build/signoff/vco/spec) and from the drawn core. It is not part of CI, and it installs gnuplot-nox when gnuplot is missing. `doc/plots/README.rst` lists the figures and their sources.
