@@ -1,7 +1,7 @@
 2.4 GHz LC VCO core
 ===================
 
-The core is a complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver on SKY130. A pfet_01v8_lvt pair and an AC-coupled nfet_01v8_lvt pair on an nfet_01v8 tail drive a tank built around one centre-tapped symmetric inductor of 2.0 nH. Coarse tuning is a 3-bit bank of switched cap_mim_m3_1 units on static band pins, and fine tuning is a set of mirrored inversion-mode pfet_01v8 varactor pairs on vtune. A beta-multiplier bias with its own start-up circuit sets the tail current and the varactors' bias string. The inductor is a lumped model built with the distributed capacitance model. It is not drawn, and the synthesizer's layout supplies it across outp and outn.
+The core is a complementary cross-coupled LC oscillator for the frequency synthesizer of a low-power 2.4 GHz transceiver on SKY130. A pfet_01v8_lvt pair and an AC-coupled nfet_01v8_lvt pair on an nfet_01v8 tail drive a tank built around one centre-tapped symmetric inductor of 2.0 nH. Coarse tuning is a 3-bit bank of switched cap_mim_m3_1 units on static band pins, and fine tuning is a set of mirrored inversion-mode pfet_01v8 varactor pairs on vtune. A beta-multiplier bias with its own start-up circuit sets the ceiling of the tail current and the varactors' bias string, and an amplitude-regulation loop steers the tail below that ceiling so that the differential swing stays near its set point. The inductor is a lumped model built with the distributed capacitance model. It is not drawn, and the synthesizer's layout supplies it across outp and outn.
 
 Every figure in this datasheet comes from the runs named under Sources. vco_core and vco_bias are simulated from their extracted layouts (capacitance only) and vco_ind, which is not drawn, from its schematic.
 
@@ -31,6 +31,10 @@ Pins
      - input
      - CMOS, static
      - band code, 000 the lowest frequency and 111 the highest
+   * - aac
+     - input
+     - CMOS, static
+     - high regulates the swing to its set point; low holds the tail at a fixed share of its ceiling (open loop, for characterisation and as a fallback)
    * - outp, outn
      - output
      - about 1.2 V common mode
@@ -179,5 +183,7 @@ Sources
    * - layout plot
      - ``make plots`` of revision 5cc71ba
      - drawn layout of vco_core, build/layout/vco_core.gds
+
+The tables and plots below Pins and Operating conditions are those of revision 5cc71ba, the open-loop core before the amplitude loop, and were not written again for this revision: ``make tables`` needs ``make settling`` of the same revision, which was not run. The section Amplitude regulation gives the figures of this revision.
 
 The tables in ``doc/tables/`` are written by ``make tables`` (``scripts/datasheet_tables.tcl``) and the plots in ``doc/plots/`` by ``make plots`` (``scripts/plots.tcl``) from those run folders, and neither is edited by hand.

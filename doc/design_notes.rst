@@ -489,3 +489,172 @@ The tail testbench runs band 0 at vtune 0.9 V with core and bias on their own su
      - -4.3 MHz/V
 
 The revision before, with the resistor clamp of the mid pairs and the schematic bias, read -22.7, -29.9, -17.7, -22.2 and -12.6 MHz/V in the same corner order (``signoff sim signoff/vco.toml tail --corner CORNER --samples 0``). Its frequency was still moving at the end of each 60 ns step, by up to 0.15 MHz per 5 ns at tt. The tail deck at tt of that revision, run by hand with 200 ns steps, read -16.1 MHz/V and was still moving, and its tune bench read a static pushing of -1.5 MHz/V in band 0 and +11.7 MHz/V in band 7 at vtune 0.9 V (``signoff sim signoff/vco.toml tune --corner tt --at vdd=1.62,1.98``). The slow part of the pushing was therefore a transient, and the change of revision took most of it away. The resistor clamp held tclamp to vtune through about 105 kOhm against several pF of channel capacitance, where the follower holds it through its channel in triode. The clamp and the drawn bias changed together, and no run separates them.
+
+Amplitude loop
+--------------
+
+vco_amp holds the differential swing near its set point by steering the tail below a ceiling. The tail mirror is 84 fingers against one reference finger, which reads about 75:1 with the tail drain at 0.25 V, so the ceiling is about 1.9 times the open-loop tail of the previous revision without a larger iref. Two followers on 2 x 2 um MIMs from outp and outn share a hold MIM (vpeak), and a two-finger replica at the same gate bias with no swing gives vfloor. The set point vset is a tap on a resistor string that spans the replica's gate-source voltage, from vgb down to vfloor, and is filtered by a MIM. A degenerated lvt-input transconductor compares vpeak with vset and charges a 9.8 pF MIM (vint). vint drives a master current through an lvt nfet with a one-unit limiter, and mirrors of it steer iref away from the reference diode through 13 fingers beside it, and the vbn replica's current from vbn to vbs through 13 lvt fingers beside the replica, so the replica's resistor keeps its whole current and the tail drain stays near 0.25 V. The deepest steering is set by the fingers' geometry, so the floor is about 0.08 to 0.10 of the ceiling at every corner. Every current inside vco_amp is a unit of iref/66, built from one-eleventh copies of every device that draws on iref, so the units do not move with the steering.
+
+Two paths act faster than the integrator. A dead-zone skip charges vint while the master current is idle, so the loop reaches the master's threshold quickly after en. An overload clamp steers iref directly when vpeak passes a second tap of the set-point string, because at the fast corners the ceiling would swing the tank past 1.98 V long before the integrator moves. With aac low, hold clears vint, a switched finger beside each diode takes a fixed share of about 0.46, and the clamp is switched off. With en low, vint is held at the ceiling and iref is pulled off.
+
+The loop was sized in scratch decks on the schematic, with vint held at fixed values and the settled point taken where vpeak - vset crosses zero (vtune 0.9 V). These decks are not part of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The floor share read 0.17 instead of its geometric value.
+     - A 20 mV drop across the steering mirror starved the steered fingers.
+     - A one-unit limiter, a 320 times mirror and 13 wider fingers (15.4 um) bring the floor to about 0.08.
+   * - vint sat 2.5 us in the master's dead zone after en.
+     - The master's threshold had to be integrated through at the transconductor's rate.
+     - The dead-zone skip, four units into vint while the master is idle, off with aac low.
+   * - The set point spread 3:1 over the corners.
+     - The units were first copied from the varactor string diode, whose share of istr moves with the corner.
+     - The units are copies of every device on iref.
+   * - The clamp latched the tail low.
+     - The clamp's current bypassed the unit copies, so it lowered its own threshold.
+     - Copies of the clamp and of the open-loop finger join the unit sum.
+   * - The transconductor and the clamp starved at ss_cold.
+     - pfet_01v8 at L 2 um has a threshold of 1.0 to 1.15 V there.
+     - lvt input pairs and a higher detector common mode.
+   * - The start-up at ff_cold in band 7 reached 2.1 V between the tank nodes.
+     - A ceiling of 6 mA at ss_hot is about 9 mA at ff_cold, and the integrator is far too slow to catch it.
+     - The overload clamp. The peak is now 1.840 V.
+   * - The ceiling read 5.6 mA at ss_hot while oscillating.
+     - A low tail drain and clamp leakage.
+     - 84 tail fingers and the replica resistor at 6.4 um.
+   * - vco_amp drew 52.6 uA at ff_cold.
+     - The replica ran at twice the followers' density, and the gate bias at two units.
+     - A narrower replica sink and a one-unit gate bias, 45 uA at ff_hot.
+   * - The supply drew 1.07 uA with en low at ff_hot.
+     - Leakage into iref, multiplied by the 84:1 tail.
+     - iref and the unit bias are pulled off by en (0.48 uA).
+   * - The regulated swing spread from 1.15 Vpp (ss_cold) to 1.90 Vpp (ff_hot), too close to the 1.1 to 2.0 Vpp window for mismatch.
+     - The set point was a unit current times a res_high_po, which rose 28% from ss_cold to ff_hot, while the detector's gain falls when hot.
+     - The set point is a ratio of the replica's gate-source voltage, which falls when hot with the detector's gain. The schematic corners and crossings then regulate between 1.44 and 1.65 Vpp.
+   * - aac low gave 3.24 mA of tail at tt instead of about 4 mA.
+     - The overload clamp crept in as the open-loop swing grew.
+     - The clamp is switched off while aac is low (3.98 mA at tt).
+   * - Restart from the floor at ss_hot in band 0 takes about 10 us (extrapolated).
+     - With no swing the transconductor sinks only about 0.5 uA into the integrator.
+     - Not fixed. A faster integrator (degeneration halved, smaller MIM) and a wind-up stop on vint were tried on copies of the cell. The faster integrator let the start-up dip to 0.78 to 0.94 Vpp, because the clamp hides the approach and vint overshoots. The wind-up stop did not hold vint, because the master current approaches its limit too slowly for a 0.9-unit threshold. A slew boost on a large negative error is the next attempt.
+
+Regulated benches
+-----------------
+
+Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the detector error (vpeak - vset), holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 1.5 us and extrapolates the settled voltage from three means of that run. An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The generated table collapsed to -14.4 V.
+     - ngspice's compose read "0.59 -1 -1" as one subtraction.
+     - Every generated value stands in its own parentheses.
+   * - A comparison in a control-block let wrote a file.
+     - ``<`` in let is taken as input redirection.
+     - Comparisons in let use lt, ge, and, or.
+   * - The held vint's zero sat up to 70 mV from the free loop's settled voltage.
+     - The holding source also carries the dead-zone skip's charge, which the free loop does not balance.
+     - The bracketing uses the detector error vpeak - vset instead of the holding current.
+   * - A point started at the settled voltage read 0.5 to 0.8 MHz of drift.
+     - The oscillation and the detector's start dip vint by 0.2 to 3 mV in the first 20 ns.
+     - Each point starts higher by the dip of the generator's check run, and the drift is measured against the settled voltage.
+   * - The settle runs of the whole band plan ran out of memory with eight of them side by side (4.5 GB each at the fourth band code, and growing).
+     - ngspice keeps every earlier plot of a run.
+     - A settle run can take one band code alone (only_code), and the generator joins the runs of a corner.
+   * - The openloop bench took 290 s for 1.9 us.
+     - 10 ps samples of the seeded noise current held the time step down.
+     - 50 ps samples with the same density and a 1 us record.
+   * - An envelope from zero crossings cannot see a stopped core.
+     - A stopped core has no crossings to time.
+     - loopstep and openloop take the largest absolute value in 1 ns windows.
+   * - A case that failed stopped the loopstep post script before the restart case was printed.
+     - The first error ended the script.
+     - Every case prints first, and the script fails at the end.
+   * - The band change in loopstep never settled within its record.
+     - The loop's crossover is 44 to 85 kHz (schematic), so the envelope needs about 10 us after a band change.
+     - The CI deck keeps the supply step, and loopstep_long (``make loopstep-long``) records the band change and the restart for 12 to 14 us.
+
+An 8 ps maximum step was checked once against 4 ps on the first 700 ns of loopstep (schematic, tt): vint agreed within 0.01 mV and the envelope within 0.25%, and the run took 77 s against 153 s.
+
+Layout of the loop
+------------------
+
+Each drawn block has its own Magic script in layout/, sourced by ``layout/vco_core.tcl``, with the drawing helpers that the three namespaces of the previous script repeated in ``layout/draw.tcl``. The split was checked by an XOR of the flattened GDS against the previous script's, with the klayout module, before vco_amp was added: every layer and label was identical. vco_amp (217 x 208 um) sits below the bank, off the tank bus, and a 7 um stub of the bus reaches its coupling MIMs. The core grows to 259 x 670 um, mostly for the integrating MIM. The followers, the replica and the gate diode are one common-centroid group with dummies on the tank axis, the two sinks share one centroid, the transconductor and clamp pairs are interdigitated, and the coupling MIMs are mirrored about the axis with the replica's on it. Extracted twice the same way, with and without vco_amp's contents, the tank nodes carry 3.22 fF (outp) and 3.19 fF (outn) more with it, about 1.1 fF of each to the follower's gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A Tcl error inside a block script left the old GDS in place, and it looked current.
+     - Magic ended with status 0 after the error.
+     - Each layout rule deletes its GDS before Magic runs.
+   * - A 0.8 um via4 and a 0.2 um via3 produced no cuts.
+     - Magic's via areas include their enclosure.
+     - The vias are drawn at 1.2 um and 0.32 um.
+   * - Metal4 over the 2 um coupling MIMs broke Magic's MIM contact rule, and pads near the plates broke capm.2b_a and capm.11.
+     - A MIM plate wants its contact clear of other metal4, and 1.2 to 1.34 um of space.
+     - Connections leave beside the plates, pads keep 1.3 um, and MIMs stand 1.5 um apart.
+   * - The 63 x 63 um integrator came out 30 x 30 um and failed LVS.
+     - The MIM generator stops at 30 um a side.
+     - The integrator is nine 23.33 um units, and the set-point filter two units.
+   * - Stacked on the tank bus, vco_amp added about 20 fF per tank node.
+     - The longer bus carries about 0.15 fF per um.
+     - vco_amp sits below the bank with a 7 um stub.
+   * - The replica MIM's vss tab shorted gaterep to vss.
+     - The tab crossed its own gate track.
+     - It reaches vss over the last dummy's riser.
+   * - A single 18.2 um finger of xcopys gave 67 latch-up errors (LU.2).
+     - The taller row left diffusion more than 15 um from a tap.
+     - Two 9.1 um fingers.
+   * - xrtop at 181.6 um does not fit one resistor line.
+     - The block is 176 um wide.
+     - Two segments in series, which LVS joins.
+   * - On the first extraction the loop could not balance at any integrator voltage: at tt in band 0 the detector error (vpeak - vset) stayed between -0.10 and -0.16 V from vint 0.2 to 1.2 V (settle bench), so every corner would sit at its ceiling.
+     - The follower gates and the replica's gate joined their two routing channels through buses at the block's edge, so gatep carried 42 fF and gaten 49 fF of wiring against their 8 fF coupling MIMs, 20 and 15 fF of it to the replica's gate. The detector's gate swing fell to about a quarter of the tank's.
+     - The three gates join their channels by metal4 straps beside the followers. gatep now carries 8.2 fF, gaten 12.5 fF and gaterep 12.8 fF of wiring, and DRC and LVS still pass.
+   * - With the straps the extracted loop balanced near 2.3 Vpp at tt, above the 2.0 Vpp bound: the error read +0.05 V at 3.0 Vpp (vint 0.45 V) and -0.156 V with no swing.
+     - The remaining gate wiring still lowers the detector's slope to about two thirds of the schematic's.
+     - The set-point and clamp taps were lowered to two thirds of their height on the string (xrset 87 to 58 um, xrclamp 118 to 79 um, xrtop 181.6 to 249.6 um, the string's total kept).
+
+Regulated points on the extraction
+----------------------------------
+
+On the extracted core, with the integrator started at the settle bench's extrapolated voltage, the envelope of a tune point has not settled by the end of its 80 ns record. In the settle bench's check run at tt in band 0 the swing falls from 2.24 to 2.03 Vpp between 30 and 80 ns and the frequency climbs from 2192.7 to 2205.1 MHz, while vint moves by only 0.12 mV. The free runs themselves approach their settled voltage with a time constant of about 3 us (tt band 0: 0.5536, 0.5510 and 0.5488 V at 0.5, 1.0 and 1.5 us), so the table's voltages are extrapolated by 5 to 20 mV. The start of a point from the DC operating point leaves the detector's holds, the set-point filter and the overload clamp to settle along with the tank, and the clamp's slow release is the likely cause. It has not been traced. The generated table marks such entries as not settled, and the points that start from them fail the two-window test, so the regulated rows stand in signoff/pending.
+
+At ss_hot in band 0 the detector error stays within 15 mV of zero from vint 0.2 to 0.45 V, the held runs do not bracket a clean crossing, and the free run walked vint to 0.576 V, where the core stopped. That entry is left out of the table.
+
+Real-number model with the loop
+-------------------------------
+
+With aac high the model's integrator moves at the slope that the detector's block run gives for the present amplitude, and the tail current at that integrator voltage scales the pairs' fundamental current. The tail current comes from a DC sweep of the core with vint held from outside, the open-loop current from the same deck with aac low. The frequency follows the regulated amplitude through the core's tables, and a tail away from the fit point adds the pairs' capacitance per ampere, taken from a staircase started at band 7's settled integrator voltage. With aac low the tail is the open-loop current and the integrator is idle. The model's own bench checks that the loop settles to the set point, that aac low gives the open-loop amplitude, that four times the integrator rate settles at least twice as fast, and the tail's capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The set point read 1.78 Vpp in the model against 1.49 Vpp in the transistors (schematic, tt).
+     - The integrator's slope was first taken from the 8 ns steps of the staircase, too short for the detector's hold.
+     - A detector run of its own, nine levels of 30 ns.
+   * - The bits' tables carried the change of the tail between bands.
+     - Each bit's staircase started at its own band's settled integrator voltage.
+     - Every staircase starts at band 0's, and the tail's own effect comes from the current run.
+   * - Band 7 read 1.9% low against the transistors (schematic, tt).
+     - Band 7 regulates at a lower tail than band 0, which lowers the pairs' capacitance, and the first cut had no such term.
+     - Capacitance and harmonic tables per ampere of tail from a staircase at band 7's integrator voltage.
+   * - The model's run of the compared points and the band plan (about 60 us of simulated time) took over 20 minutes in Icarus.
+     - The envelope was updated every 50 ps through the table look-ups.
+     - The model bench updates the envelope every 200 ps. At tt the frequency moved by less than 1 part in 10^6 and the run took 1.4 s per microsecond instead of 4.4 s.
+   * - The transistor points of the model bench started at the ceiling.
+     - The deck saved its probes before the corner's operating point, so v(celsius) was not kept and the corner index read -1.
+     - The settled-start includes come before the save, and the bench fails on the ngspice error line.

@@ -180,7 +180,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R12
      - The set point spread with corners (1.15 Vpp at ss_cold to 1.90 Vpp at ff_hot) and the detector's and transconductor's mismatch leave the 1.1 to 2.0 Vpp window: DC mismatch runs give 16 to 17 mV of detector offset (about 0.12 Vpp), and seed 30 at ss_cold settles near 0.70 Vpp.
      - serious
-     - The set point is now a tap on a resistor string across the replica follower's gate-source voltage, which tracks the detector's gain, so the corners and crossings regulate between 1.44 and 1.65 Vpp. The detector and transconductor were not enlarged, and no mismatch row exists yet.
+     - The set point is now a tap on a resistor string across the replica follower's gate-source voltage, which tracks the detector's gain, so the corners and crossings regulate between 1.44 and 1.65 Vpp on the schematic. The detector and transconductor were not enlarged, and no mismatch row exists yet.
      - regulated_swing rows and crossing_regulated_swing rows; a mismatch row is listed in signoff/pending
    * - R13
      - Restart from the floor at ss_hot in band 0 takes about 19.5 us with the first cut (about 10 us after the second pass), because the transconductor sinks only about 0.5 uA into the integrator while the core is stopped.

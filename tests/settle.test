@@ -87,6 +87,25 @@ test settle-not-converged {a free run that still moves without an exponential ap
     list [regexp {not converged} $text] [regexp {unsettled_bands = 1} $text]
 } -result {1 1}
 
+test settle-check-unsteady {a check run whose two windows differ by 2 MHz keeps its entry and marks it not settled} -body {
+    set folder [makeDirectory settle_unsteady]
+    write_band $folder 0
+    # the last 5 ns run 2 MHz faster than the 5 ns before them
+    set path [file join $folder settle_0.dat]
+    set channel [open $path w]
+    set phase 0.0
+    for {set i 0} {50e-9 + $i * 5e-12 <= 80e-9 + 1e-15} {incr i} {
+        set t [expr {50e-9 + $i * 5e-12}]
+        set frequency [expr {$t < 75e-9 ? 2.36e9 : 2.362e9}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * 5e-12}]
+        puts $channel [list $t [expr {0.6 * sin($phase)}] $t 0.649]
+    }
+    close $channel
+    set text [capture_output print_settle $folder]
+    set run [lindex [settle::entries $folder] 0]
+    list [dict get $run steady] [dict get $run ok] [regexp {unsettled_bands = 1} $text] [regexp {vint_band0_v = 0.6500} $text]
+} -result {0 0 1 1}
+
 test settle-either-order {the larger drift is found in either band, whatever its sign} -body {
     set first [makeDirectory settle_first]
     write_band $first 0 -0.00075
