@@ -21,6 +21,8 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
+The table below is the open-loop core of revision 5cc71ba, before the amplitude loop, and is kept for comparison. This revision adds vco_amp, and on its extracted core the regulated points do not yet settle within their records (design notes, Regulated points on the extraction), so most regulated rows stand in `signoff/pending`. The run of this revision is summarised after the table.
+
 The figures below come from the CI run of revision 5cc71ba in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`). vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
@@ -52,7 +54,9 @@ The figures below come from the CI run of revision 5cc71ba in a fresh clone with
 | start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | extracted | met |
 | unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted | met |
 
-The verdict of `signoff/vco.toml` is SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot, where it stands in `signoff/pending` with its best figure; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
+In this revision's run of `signoff/vco.toml` (`.ci/run` in a fresh clone of revision 49cc2b6, read from its run folders before the run ended; extracted vco_core and vco_bias, vco_ind schematic) the tune points failed their two-window test at every corner (5 to 10 of 10), and the bands points likewise (14 to 16 of 16), with the regulated swing at 1.36 to 2.28 Vpp over the points that printed it, because the envelope had not settled within the 80 ns records. Start-up reached 90% in 48 to 98 ns, and the largest voltage over the start-up was 2.05 to 2.43 V, on the on-state bank switch. The bias start-up (54.5 to 76.4 ns) and the inductor rows are unchanged. These rows stand in `signoff/pending` with their figures, and the verdict is SIGNOFF OPEN, not a sign-off.
+
+In revision 5cc71ba the verdict of `signoff/vco.toml` was SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot, where it stands in `signoff/pending` with its best figure; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
 
 `signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, its own row, the disabled supply current of the core as Magic extracts it (at most 0.0098 uA at tt, ss_hot and ff_cold), and the layout fault caught; its verdict is SIGNOFF PASS. `signoff/vco_bias.toml` (kind analog) gives zero DRC errors, an LVS match of the drawn bias and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises with the core's loads as kit devices: 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns. Its verdict is SIGNOFF PASS.
 
