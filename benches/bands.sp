@@ -2,6 +2,7 @@ bands: every band at both ends of the tuning range
 .include cells/vco.spice
 .param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1
 .include benches/vco_fixture.spice
+.include benches/integrator_start.spice
 
 .control
 set num_threads=1

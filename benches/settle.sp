@@ -2,6 +2,7 @@ settle: settled integrator voltage of the regulated core at each band code
 .include cells/vco.spice
 .param vt=0.9 rail=0 enable=1 rsource=10k b0=0 b1=0 b2=0 regulate=1 vhold=0 rhold=1e12 ends_only=0 only_code=-1
 .include benches/vco_fixture.spice
+.include benches/integrator_start.spice
 
 * integrator held through 1 ohm in the bracketing runs, and left free in the long run
 * through 1 Tohm from its own start voltage

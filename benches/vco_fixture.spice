@@ -27,9 +27,8 @@ rb2 b2src band2 1k
 * small fixed kick from the operating point
 ikick outn outp pwl(0 0 0.2n 20u 0.7n 20u 0.9n 0)
 
-* integrating mim started at vint0, and what the settled-start tables need
+* what the settled-start tables need
 * a corner_index given by signoff follows the deck and overrides this default
-.param corner_index=-1 vint0=0
-.ic v(xdut.xcore.xamp.vint)={vint0}
+.param corner_index=-1
 vcorner cornerindex 0 {corner_index}
 btemper celsius 0 v=temper

@@ -65,10 +65,12 @@ xholdfl vfloor vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * detector's gain does. a unit current times a resistor rose 28 percent at ff_hot
 * xpset puts the string's one unit back into vgb
 * the drawn follower gates carry 8 to 12 fF of wiring, which lowers the detector's
-* slope to about two thirds of the schematic's, so the taps sit two thirds as high
+* slope to about two thirds of the schematic's, so the set point sits two thirds as high
+* the clamp tap stays near 0.29 v above the set point: at 0.15 v the clamp took a
+* quarter of iref in regulation on the extracted core, and its gate node crept for 200 ns
 xpset vgb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtop vgb vclamp vss sky130_fd_pr__res_high_po w=0.35 l=249.6
-xrclamp vclamp vset vss sky130_fd_pr__res_high_po w=0.35 l=79
+xrtop vgb vclamp vss sky130_fd_pr__res_high_po w=0.35 l=181.6
+xrclamp vclamp vset vss sky130_fd_pr__res_high_po w=0.35 l=147
 xrset vset vfloor vss sky130_fd_pr__res_high_po w=0.35 l=58
 xcset vset vfloor sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -127,10 +129,11 @@ xhalfrep halfrep vbn vbs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74
 * overload clamp
 * a fast path straight onto iref for the start-up overshoot at the fast corners,
 * where the ceiling would swing the tank past 1.98 v before the integrator moves;
-* it sits about 0.25 v above the set point and is idle in regulation
+* it sits about 0.29 v above the set point and is idle in regulation
 xcltail cltail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclpeak vss vpeak cltail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclref clampd vclamp cltail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* short pair, deeper in weak inversion for a sharper knee
+xclpeak vss vpeak cltail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclref clampd vclamp cltail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off while aac is low, where its leakage took 0.5 ma of the open-loop tail
 xclampoff clampd aacb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclampd clampd clampd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -232,8 +232,8 @@ proc draw_amp {} {
         input_dummy {pfet_01v8_lvt 1 2 vdd}
         input_peak {pfet_01v8_lvt 1 2 {vpeak otamir otapeak}}
         input_set {pfet_01v8_lvt 1 2 {vset vint otaset}}
-        clamp_peak {pfet_01v8_lvt 1 2 {vpeak vss cltail}}
-        clamp_set {pfet_01v8_lvt 1 2 {vclamp clampd cltail}}
+        clamp_peak {pfet_01v8_lvt 1 0.5 {vpeak vss cltail}}
+        clamp_set {pfet_01v8_lvt 1 0.5 {vclamp clampd cltail}}
         steer_dummy {pfet_01v8 1 1 vdd}
         copy_tail {pfet_01v8 1 1 {master gatea vdd}}
         master {pfet_01v8 1 1 {master master vdd}}
@@ -274,11 +274,12 @@ proc draw_amp {} {
         {xrota3 133.32 otamid2 otaset}
         {xrgate1 140 vgr vgrmid}
         {xrgate2 140 vgrmid vss}
-        {xrtop1 124.8 vgb vtopmid}
-        {xrtop2 124.8 vtopmid vclamp}
-        {xrclamp 79 vclamp vset}
+        {xrtop1 90.8 vgb vtopmid}
+        {xrtop2 90.8 vtopmid vclamp}
+        {xrclamp1 73.5 vclamp vclampmid}
+        {xrclamp2 73.5 vclampmid vset}
         {xrset 58 vset vfloor}
-    } {otapeak otamid1 otamid2 otaset vgr vgrmid vss vgb vtopmid vclamp vset vfloor}]
+    } {otapeak otamid1 otamid2 otaset vgr vgrmid vss vgb vtopmid vclamp vclampmid vset vfloor}]
 
     # tail and replica steering with their diodes inside, shares of the reference diode, clamp output
     # The reference copy is two fingers of 9.1 um. One 18.2 um finger made the row so tall that

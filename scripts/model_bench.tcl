@@ -211,7 +211,8 @@ proc bench::transient_deck {points} {
     append text [head "model transistors: tune and bands points"] \
         ".include \"[file join $root cells vco.spice]\"\n" \
         ".param vt=0.9 rail=0 enable=1 regulate=1 rsource=10k b0=0 b1=0 b2=0\n" \
-        ".include \"[file join $root benches vco_fixture.spice]\"\n" {
+        ".include \"[file join $root benches vco_fixture.spice]\"\n" \
+        ".include \"[file join $root benches integrator_start.spice]\"\n" {
 .control
 set num_threads=1
 } ".include [file join $root benches integrator_ic.inc]\n" ".include [file join $root benches corner_index.inc]\n" \

@@ -1,0 +1,4 @@
+* integrating mim started at vint0
+* a separate include, because an extracted core without the vint label has no such node
+.param vint0=0
+.ic v(xdut.xcore.xamp.vint)={vint0}
