@@ -24,7 +24,7 @@ set ends_only = "$&ends"
 let only = v(onlycode)
 set only_code = "$&only"
 echo "$corner_index" > corner.txt
-save v(outp) v(outn) v(xdut.xcore.xamp.vint) v(xdut.xcore.xamp.vpeak) v(xdut.xcore.xamp.vset)
+save v(outp) v(outn) v(xdut.xcore.xamp.vint) vhold#branch
 
 * loop vectors live in the constant plot, because each analysis hides the plot before it
 setplot const
@@ -44,8 +44,9 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam b1 = $&bit1
     alterparam b2 = $&bit2
 
-    * detector error (vpeak less vset) at each held voltage; 9 V marks a failed measure
-    * the hold current would also carry the dead-zone charge, which the free loop does not balance
+    * current that the hold source takes from the integrator node at each held voltage, the
+    * transconductor's output with its offset and the leakage of the node, which the free loop
+    * integrates; 9 marks a failed measure
     echo "" > settle_{$code}_held.txt
     let k = 0
     while k lt count
@@ -58,7 +59,7 @@ foreach code 0 1 2 3 4 5 6 7
       reset
       tran 8p 60n 40n 8p
       let held = 9
-      let into = v(xdut.xcore.xamp.vpeak) - v(xdut.xcore.xamp.vset)
+      let into = vhold#branch
       meas tran held avg into from=50n to=60n
       let vd = v(outp) - v(outn)
       wrdata settle_{$code}_held{$index}.dat vd
@@ -69,21 +70,60 @@ foreach code 0 1 2 3 4 5 6 7
       let k = k + 1
     end
 
-    * first change of sign, interpolated; without one, the end with the smaller error
+    * first change of sign, narrowed by four halvings to about 16 mv and interpolated there,
+    * because the current jumps by the dead-zone skip's four units where the master wakes;
+    * without a change, the end with the smaller current
     let start = holds[0]
     if abs(errors[count - 1]) < abs(errors[0])
       let start = holds[count - 1]
     end
     let found = 0
+    let low = 0
+    let high = 0
+    let below = 0
+    let above = 0
     let k = 0
     while k lt count - 1
       if found = 0
         if errors[k] * errors[k + 1] <= 0
-          let start = holds[k] + (holds[k + 1] - holds[k]) * errors[k] / (errors[k] - errors[k + 1])
+          let low = holds[k]
+          let high = holds[k + 1]
+          let below = errors[k]
+          let above = errors[k + 1]
           let found = 1
         end
       end
       let k = k + 1
+    end
+    if found = 1
+      let halving = 0
+      while halving lt 4
+        let middle = (low + high) / 2
+        set index = "$&halving"
+        set hold = "$&middle"
+        alterparam vhold = $hold
+        alterparam vint0 = $hold
+        alterparam rhold = 1
+        reset
+        tran 8p 60n 40n 8p
+        let held = 9
+        let into = vhold#branch
+        meas tran held avg into from=50n to=60n
+        let vd = v(outp) - v(outn)
+        wrdata settle_{$code}_half{$index}.dat vd
+        echo "$hold $&held settle_{$code}_half{$index}.dat" >> settle_{$code}_held.txt
+        set held = "$&held"
+        setplot const
+        if $held * below > 0
+          let low = middle
+          let below = $held
+        else
+          let high = middle
+          let above = $held
+        end
+        let halving = halving + 1
+      end
+      let start = low + (high - low) * below / (below - above)
     end
 
     * two longer held runs 10 mv either side, for the slope and a closer start
@@ -103,7 +143,7 @@ foreach code 0 1 2 3 4 5 6 7
       reset
       tran 8p 100n 80n 8p
       let held = 9
-      let into = v(xdut.xcore.xamp.vpeak) - v(xdut.xcore.xamp.vset)
+      let into = vhold#branch
       meas tran held avg into from=90n to=100n
       let vd = v(outp) - v(outn)
       wrdata settle_{$code}_fine{$index}.dat vd
@@ -122,20 +162,20 @@ foreach code 0 1 2 3 4 5 6 7
     set start = "$&start"
     set found = "$&found"
 
-    * free run from there, then the settled voltage extrapolated from three 10 ns means 500 ns
+    * free run from there, then the settled voltage extrapolated from three 10 ns means 150 ns
     * apart, as an exponential approach; no clean approach keeps the last mean
     alterparam vhold = $start
     alterparam vint0 = $start
     alterparam rhold = 1e12
     reset
-    tran 8p 1500n 480n 8p
+    tran 8p 450n 130n 8p
     let vint = v(xdut.xcore.xamp.vint)
     let first = -1
     let second = -1
     let third = -1
-    meas tran first avg vint from=490n to=500n
-    meas tran second avg vint from=990n to=1000n
-    meas tran third avg vint from=1490n to=1500n
+    meas tran first avg vint from=140n to=150n
+    meas tran second avg vint from=290n to=300n
+    meas tran third avg vint from=440n to=450n
     let settled = third
     let curve = first + third - 2 * second
     if first >= 0 & second >= 0 & third >= 0 & abs(curve) > 1e-6

@@ -538,6 +538,9 @@ The loop was sized in scratch decks on the schematic, with vint held at fixed va
    * - aac low gave 3.24 mA of tail at tt instead of about 4 mA.
      - The overload clamp crept in as the open-loop swing grew.
      - The clamp is switched off while aac is low (3.98 mA at tt).
+   * - On the extracted core a regulated point did not settle within its record: at tt in band 0, with vint still, the swing fell from 2.32 to 1.60 Vpp over 200 ns.
+     - The clamp tap, lowered with the set point for the drawn detector's slope, sat 0.15 V above the set point. The clamp pair (L 2 um) has a soft knee, so in regulation it took about a quarter of iref, and its gate node followed with a few tens of nA into 0.4 pF of mirror gates.
+     - The clamp tap back near 0.29 V above the set point (xrclamp 147 um, xrtop 181.6 um) and the clamp pair at L 0.5 um. From the same start the swing holds within 60 ns and the clamp's gate sits 0.25 V lower (scratch runs of the extracted netlist at tt, band 0, vint started at 0.5373 V: with the clamp as it was, with its output mirror cut, and with the fix).
    * - Restart from the floor at ss_hot in band 0 takes about 10 us (extrapolated).
      - With no swing the transconductor sinks only about 0.5 uA into the integrator.
      - Not fixed. A faster integrator (degeneration halved, smaller MIM) and a wind-up stop on vint were tried on copies of the cell. The faster integrator let the start-up dip to 0.78 to 0.94 Vpp, because the clamp hides the approach and vint overshoots. The wind-up stop did not hold vint, because the master current approaches its limit too slowly for a 0.9-unit threshold. A slew boost on a large negative error is the next attempt.
@@ -545,7 +548,7 @@ The loop was sized in scratch decks on the schematic, with vint held at fixed va
 Regulated benches
 -----------------
 
-Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the detector error (vpeak - vset), holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 1.5 us and extrapolates the settled voltage from three means of that run. An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
+Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the current that holds it, narrows the bracket by four halvings, holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 450 ns and extrapolates the settled voltage from three means of that run (150 ns apart; the first table ran free for 1.5 us, while the clamp still crept). An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +565,9 @@ Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noi
    * - The held vint's zero sat up to 70 mV from the free loop's settled voltage.
      - The holding source also carries the dead-zone skip's charge, which the free loop does not balance.
      - The bracketing uses the detector error vpeak - vset instead of the holding current.
+   * - With the clamp idle, a free run from the detector error's zero still moved by 3 mV/us at ss_hot in band 0, about 9 mV from its balance.
+     - The transconductor's offset: the free loop balances where its output current is zero, not where vpeak equals vset.
+     - The bracketing uses the holding current again; the earlier 70 mV came with the creeping clamp. The skip makes that current jump by four units where the master wakes (+7.3 uA at 0.45 V and -0.31 uA at 0.7 V at tt in band 0, where the core stops), so four halvings narrow the bracket to about 16 mV before the interpolation. The free runs of tt band 0, ss_hot band 0 and ff_cold band 7 then stay within 0.2 mV over 450 ns (settle bench, extracted core).
    * - A point started at the settled voltage read 0.5 to 0.8 MHz of drift.
      - The oscillation and the detector's start dip vint by 0.2 to 3 mV in the first 20 ns.
      - Each point starts higher by the dip of the generator's check run, and the drift is measured against the settled voltage.
@@ -658,3 +664,6 @@ With aac high the model's integrator moves at the slope that the detector's bloc
    * - The transistor points of the model bench started at the ceiling.
      - The deck saved its probes before the corner's operating point, so v(celsius) was not kept and the corner index read -1.
      - The settled-start includes come before the save, and the bench fails on the ngspice error line.
+   * - The model bench took over 20 minutes at each corner and set the length of the whole CI run (revision 49cc2b6: about 7 minutes of block runs, 2 of the detector run, 3 of Icarus and 11 of transients at tt).
+     - Every transistor run used the tune bench's 4 ps step, and the model walked its loop at the circuit's rate for 10 us and 4 us per band.
+     - Block runs, detector run and transients at an 8 ps step, which reads about 0.08% below 4 ps (noise bench, Time step); the model run at four times the integrator rate (RATE_SCALE), 3 us after en and 1.2 us per band change, because its compared points are settled ones. The model bench runs first in signoff/vco.toml.

@@ -10,7 +10,8 @@ module vco_model_run;
   real outp, outn, amplitude, frequency, control, differential;
 
   // a 200 ps envelope step reads the same frequencies as 50 ps and runs four times faster
-  vco #(.UPDATE_PS(200.0)) dut (.en, .aac, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency, .control);
+  // the compared points are settled ones, so the loop may settle four times faster too
+  vco #(.UPDATE_PS(200.0), .RATE_SCALE(4.0)) dut (.en, .aac, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency, .control);
   assign differential = outp - outn;
   vco_meter meter (.signal(differential));
 
@@ -25,7 +26,7 @@ module vco_model_run;
 
     // bias delay, growth and the loop walking down from its ceiling
     en = 1'b1;
-    #(10000000);
+    #(3000000);
 
     while (!$feof(file)) begin
       fields = $fscanf(file, " %s %d %f ", kind, code, tune);
@@ -35,7 +36,7 @@ module vco_model_run;
       if (band != code) begin
         band = code;
         vtune = tune;
-        #(4000000);
+        #(1200000);
       end else begin
         vtune = tune;
         #(20000);

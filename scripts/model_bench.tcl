@@ -130,7 +130,7 @@ save v(outp) v(outn) v(cm) bdp#branch bdn#branch v(xcore.xamp.vint)
         foreach bit {0 1 2} {
             append text "alterparam b$bit = [expr {($code >> $bit) & 1}]\n"
         }
-        append text "alterparam extra = $extra\n" [settled_start $start] "reset\n" "tran 4p $stop 0 4p\n" "linearize\n" \
+        append text "alterparam extra = $extra\n" [settled_start $start] "reset\n" "tran 8p $stop 0 8p\n" "linearize\n" \
             "let vd = v(outp) - v(outn)\n" "let id = -(bdp#branch + bdn#branch) / 2\n" "let cm = v(cm)\n" \
             "wrdata stair_$label.dat vd id cm\n" "wrdata loop_$label.dat v(xcore.xamp.vint)\n" "destroy all\n"
     }
@@ -206,6 +206,7 @@ set num_threads=1
 }
 
 # the transistor transients, one per distinct point
+# an 8 ps step reads about 0.08% below the tune bench's 4 ps, and halves the bench
 proc bench::transient_deck {points} {
     global root
     append text [head "model transistors: tune and bands points"] \
@@ -223,7 +224,7 @@ set num_threads=1
         foreach bit {0 1 2} {
             append text "alterparam b$bit = [expr {($code >> $bit) & 1}]\n"
         }
-        append text [settled_start $code] "reset\n" "tran 4p 80n 65n 4p\n" "let vd = v(outp) - v(outn)\n" "wrdata tran_${code}_$tune.dat vd\n"
+        append text [settled_start $code] "reset\n" "tran 8p 80n 65n 8p\n" "let vd = v(outp) - v(outn)\n" "wrdata tran_${code}_$tune.dat vd\n"
     }
     append text ".endc\n.end\n"
     return $text

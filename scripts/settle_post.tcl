@@ -28,7 +28,7 @@ proc settle::read_list {folder} {
     return $entries
 }
 
-# held voltage, detector error and file of each held run
+# held voltage, current into the integrator and file of each held run
 proc settle::held_runs {folder name} {
     set path [file join $folder $name]
     set runs {}
@@ -41,7 +41,7 @@ proc settle::held_runs {folder name} {
             error "$path: bad line: $line"
         }
         if {abs($detected) >= 9} {
-            error "$path: the detector error at $hold V was not measured"
+            error "$path: the current at $hold V was not measured"
         }
         lappend runs [list $hold $detected $file]
     }
