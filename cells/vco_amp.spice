@@ -111,11 +111,15 @@ xpre vint idle preon vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 * at the floor still shortens the share a little
 xgatea gatea gatea vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteera branch gatea vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* steering off at once while hold clears vint; the diode alone let the steered share
+* linger for about 200 ns after aac fell, and the swing dipped to 0.59 vpp at ss_hot
+xgaoff gatea hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharea iref iref branch vss sky130_fd_pr__nfet_01v8 w=200.2 l=0.5 nf=13 ad=31.262 as=31.262 pd=219.66 ps=219.66
 
 * vbn replica steering, vbn to vbs, so the replica resistor keeps its current
 xgateb gateb gateb vbs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerb branchrep gateb vbs vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22
+xgboff gateb hold vbs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshareb vbn vbn branchrep vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.15 nf=13 ad=14.21 as=14.21 pd=102.06 ps=102.06
 
 * open-loop share while aac is low

@@ -295,14 +295,16 @@ proc draw_amp {} {
         copy_share {nfet_01v8 9.1 0.5 {iref pbias branch}}
         open_switch {nfet_01v8 10 0.15 {aacb iref halfmid}}
         clamp_out {nfet_01v8 10 0.5 {clampd iref vss}}
+        tail_off {nfet_01v8 1 0.15 {hold gatea vss}}
+        replica_off {nfet_01v8 1 0.15 {hold gateb vbs}}
     }
     set units {
         steer_dummy 1 steer_tail 8 diode_tail 1 steer_tail 8 steer_dummy 1
         steer_replica 8 diode_replica 1 steer_replica 8 steer_dummy 1
         share 6 open_loop 1 share 7 copy_share 2 steer_dummy 1
-        open_switch 1 steer_dummy 1 clamp_out 8 steer_dummy 1
+        open_switch 1 steer_dummy 1 clamp_out 8 steer_dummy 1 tail_off 1 replica_off 1 steer_dummy 1
     }
-    set y [device_row xna $y $units $kinds {gatea branch gateb branchrep vbs iref halfmid pbias aacb clampd vss}]
+    set y [device_row xna $y $units $kinds {gatea branch gateb branchrep vbs iref halfmid pbias aacb clampd hold vss}]
 
     # replica shares, nbias mirror with the two sinks in one centroid, loads, master and mode logic
     set kinds {
