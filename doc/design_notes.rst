@@ -538,6 +538,9 @@ The loop was sized in scratch decks on the schematic, with vint held at fixed va
    * - aac low gave 3.24 mA of tail at tt instead of about 4 mA.
      - The overload clamp crept in as the open-loop swing grew.
      - The clamp is switched off while aac is low (3.98 mA at tt).
+   * - aac falling while regulated at ss_hot in band 0 dropped the swing from 1.43 to 0.59 Vpp for about 200 ns (first cut, schematic).
+     - hold cleared vint at once, but the steering gates gatea and gateb then discharged only through their diodes, so the steered share lingered on top of the open-loop share.
+     - Two 1 um switches on hold pull gatea to vss and gateb to vbs. In the openloop deck at ss_hot on the extracted core (``signoff sim signoff/vco.toml openloop --corner ss_hot``), aac falling at 700 ns from 2.02 Vpp takes the swing down to the open-loop 0.909 Vpp in about 60 ns with no dip below it.
    * - On the extracted core a regulated point did not settle within its record: at tt in band 0, with vint still, the swing fell from 2.32 to 1.60 Vpp over 200 ns.
      - The clamp tap, lowered with the set point for the drawn detector's slope, sat 0.15 V above the set point. The clamp pair (L 2 um) has a soft knee, so in regulation it took about a quarter of iref, and its gate node followed with a few tens of nA into 0.4 pF of mirror gates.
      - The clamp tap back near 0.29 V above the set point (xrclamp 147 um, xrtop 181.6 um) and the clamp pair at L 0.5 um. From the same start the swing holds within 60 ns and the clamp's gate sits 0.25 V lower (scratch runs of the extracted netlist at tt, band 0, vint started at 0.5373 V: with the clamp as it was, with its output mirror cut, and with the fix).
