@@ -167,6 +167,16 @@ proc print_bands {folder} {
     if {$on ne ""} {
         puts [format "vgd_on_max_v = %.4f" [tcl::mathfunc::max {*}$on]]
     }
+    set swings {}
+    dict for {band points} $results {
+        foreach point $points {
+            lappend swings [lindex $point 2]
+        }
+    }
+    if {$swings ne ""} {
+        puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
+        puts [format "swing_max_vpp = %.4f" [tcl::mathfunc::max {*}$swings]]
+    }
     set bands [lsort -integer [dict keys $results]]
     set overlaps {}
     foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {

@@ -281,6 +281,14 @@ test bands-stress {off-state stress comes from odd codes and on-state from even 
     list [regexp {vgd_off_max_v = 1.95} $text] [regexp {vgd_on_max_v = 1.70} $text]
 } -result {1 1}
 
+test bands-swing {the bands print the smallest and largest swing over their points} -body {
+    set folder [makeDirectory bands_swing]
+    write_band $folder 0 2.35e9 2.30e9
+    write_band $folder 1 2.39e9 2.34e9
+    set text [capture_output print_bands $folder]
+    list [regexp {swing_min_vpp = 0.80} $text] [regexp {swing_max_vpp = 0.80} $text]
+} -result {1 1}
+
 test tune-failed-point {a point that does not settle is counted and its band has no ratio} -body {
     set folder [makeDirectory tune_failed]
     write_band $folder 0 2.35e9 2.30e9
