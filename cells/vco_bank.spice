@@ -1,8 +1,9 @@
 * vco_bank: three binary-weighted switched mim bits built from one lsb cell
 .subckt vco_bank_cell outp outn gate pull vss
-* mim of about 288 fF per side, bottom plate (second terminal) on the switch
-xcp outp left sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
-xcn outn right sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+* mim of about 330 fF per side, bottom plate (second terminal) on the switch
+* 11.85 um left band 0 near 2.31 ghz at ff_cold once the loop held the swing near 1.8 vpp
+xcp outp left sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xcn outn right sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 
 * about 9 ohm on, for q above 40 at ss_hot
 xsw left gate right vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.66 as=17.4 pd=113.22 ps=125.8

@@ -92,8 +92,8 @@ proc draw_cell {index centre} {
     # Switch metal covers three quarters of each strip from its exit end, so source and drain metal face over half the finger.
     # Less cover cuts coupling further but adds li spreading resistance, about 0.5 ohm at this setting.
     device sky130_fd_pr__nfet_01v8 xsw$index {w 6 nf 18 l 0.15 viadrn -75 viasrc +75} 0 $centre
-    device sky130_fd_pr__cap_mim_m3_1 xcp$index {w 11.85 l 11.85} -12.5 $centre
-    device sky130_fd_pr__cap_mim_m3_1 xcn$index {w 11.85 l 11.85} 12.5 $centre sideways
+    device sky130_fd_pr__cap_mim_m3_1 xcp$index {w 12.7 l 12.7} -12.925 $centre
+    device sky130_fd_pr__cap_mim_m3_1 xcn$index {w 12.7 l 12.7} 12.925 $centre sideways
 
     # switch strips: even up to left, odd down to right
     for {set i 0} {$i <= 18} {incr i} {
