@@ -10,8 +10,9 @@ module vco_model_run;
   real outp, outn, amplitude, frequency, control, differential;
 
   // a 200 ps envelope step reads the same frequencies as 50 ps and runs four times faster
-  // the compared points are settled ones, so the loop may settle four times faster too
-  vco #(.UPDATE_PS(200.0), .RATE_SCALE(4.0)) dut (.en, .aac, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency, .control);
+  // the compared points are settled ones, so the loop may settle sixteen times faster;
+  // at four times it was still walking down from its ceiling at band 0 after 3 us
+  vco #(.UPDATE_PS(200.0), .RATE_SCALE(16.0)) dut (.en, .aac, .band, .vtune, .vdd, .outp, .outn, .amplitude, .frequency, .control);
   assign differential = outp - outn;
   vco_meter meter (.signal(differential));
 
