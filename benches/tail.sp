@@ -4,9 +4,14 @@ tail: tail current over supply steps while oscillating
 * core and bias on their own sources, so the core current is the tail current
 vcore vddcore 0 pwl(0 1.62 60n 1.62 61n 1.80 120n 1.80 121n 1.98)
 vbias vddbias 0 pwl(0 1.62 60n 1.62 61n 1.80 120n 1.80 121n 1.98)
-xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vddcore 0 vco_core
-xbias en iref vbn vbs istr vddbias 0 vco_bias
-xind outp outn ct 0 vco_ind
+* core, bias and inductor in one bench wrapper, so the integrator is probed by its schematic
+* path; signoff renames the inner nets of an extracted cell placed at the top level
+.subckt tail_dut outp outn vtune band0 band1 band2 en aac vddcore vddbias vss
+xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vddcore vss vco_core
+xbias en iref vbn vbs istr vddbias vss vco_bias
+xind outp outn ct vss vco_ind
+.ends tail_dut
+xdut outp outn vtune band0 band1 band2 en aac vddcore vddbias 0 tail_dut
 
 * divider inputs
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -28,7 +33,7 @@ ikick outn outp pwl(0 0 0.2n 20u 0.7n 20u 0.9n 0)
 * the integrator starts at band 0's settled voltage for the corner, so the loop is closed but
 * holds still over the record; vsup only tells the corner's nominal supply to the table
 .param corner_index=-1 vint0=0
-.ic v(xcore.xamp.vint)={vint0}
+.ic v(xdut.xcore.xamp.vint)={vint0}
 vsup vnominal 0 {vdd}
 rnominal vnominal 0 1meg
 vcorner cornerindex 0 {corner_index}

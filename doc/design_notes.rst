@@ -637,9 +637,19 @@ Each drawn block has its own Magic script in layout/, sourced by ``layout/vco_co
 Regulated points on the extraction
 ----------------------------------
 
-On the extracted core, with the integrator started at the settle bench's extrapolated voltage, the envelope of a tune point has not settled by the end of its 80 ns record. In the settle bench's check run at tt in band 0 the swing falls from 2.24 to 2.03 Vpp between 30 and 80 ns and the frequency climbs from 2192.7 to 2205.1 MHz, while vint moves by only 0.12 mV. The free runs themselves approach their settled voltage with a time constant of about 3 us (tt band 0: 0.5536, 0.5510 and 0.5488 V at 0.5, 1.0 and 1.5 us), so the table's voltages are extrapolated by 5 to 20 mV. The start of a point from the DC operating point leaves the detector's holds, the set-point filter and the overload clamp to settle along with the tank, and the clamp's slow release is the likely cause. It has not been traced. The generated table marks such entries as not settled, and the points that start from them fail the two-window test, so the regulated rows stand in signoff/pending.
+On the extracted core of revision 49cc2b6, with the integrator started at the settle bench's voltage, the envelope of a tune point had not settled by the end of its 80 ns record: in the settle bench's check run at tt in band 0 the swing fell from 2.24 to 2.03 Vpp between 30 and 80 ns while vint moved by 0.12 mV. A run of the extracted netlist with every node of vco_amp saved (scratch deck from the tune bench's run folder, tt, band 0, vint started at 0.5373 V, 400 ns) traced it to the overload clamp: the swing settled at 1.60 Vpp only after 200 ns, with the clamp's gate node 54 mV above its rest and iref 30 mV lower. With the clamp's output mirror cut the same start held 2.42 Vpp within 40 ns. The clamp's tap had been lowered with the set point for the drawn detector's slope (Layout of the loop), which left it 0.15 V above the set point, inside the soft knee of its L 2 um pair. The fix and the bracketing on the holding current are in the failure tables above. With them, every entry of the regenerated table settles (free runs within 0.2 mV over 450 ns) but ss_cold bands 0 and 2, whose free runs still move by 0.1 mV in 150 ns, about 0.001 MHz over a record; the table marks them and they stand in signoff/pending.
 
-At ss_hot in band 0 the detector error stays within 15 mV of zero from vint 0.2 to 0.45 V, the held runs do not bracket a clean crossing, and the free run walked vint to 0.576 V, where the core stopped. That entry is left out of the table.
+In the measurement run of revision d57c9cc (all configurations in a fresh clone, extracted core and bias, before the bank change below) no tune, bands or rails point failed its two-window or drift test at any corner, and no crossing point either. The regulated swing read 1.47 to 1.80 Vpp over the tune points and 1.31 to 1.97 Vpp over the crossings.
+
+Regulated swing and the band plan
+---------------------------------
+
+The open-loop core swung up to 3.2 Vpp at ff_cold, and a larger swing raises the varactors' mean capacitance, so the fast corners sat lower in frequency than their capacitance alone would put them. Held near 1.8 Vpp, band 0 at ff_cold rose to 2.3462 GHz at vtune 0.9 V (settle check run) and 2.3085 GHz at 1.4 V (tune bench of the measurement run), against coverage_low's 2.30 GHz, and to 2.3472 GHz at ss, 1.98 V, -40 C with res and cap low. A larger bank moves band 0 down and band 7 only a little, because an off cell adds its switch's small capacitance in series. Bank MIMs of 12.5 um instead of 11.85 um (scratch runs from a copy of the project with the table of the smaller bank) gave band 0 at ff_cold 2.2946 GHz at 0.9 V, 2.3321 to 2.2632 GHz over the bands bench, 15.5 MHz of overlap between bands at ff_cold, band 7 at ff, 1.62 V, 85 C with res and cap high 5 MHz lower (2.5405 GHz at 0.9 V), and band 0 at ss, 1.98 V, -40 C with res and cap low 2.3324 GHz at 0.9 V. That crossing needs about 40 MHz more below 0.9 V, so the cells are now 12.7 um (about 330 fF a side). The rows at the five corners and at the crossings are those of the final run in the README.
+
+Tail current with the loop closed
+---------------------------------
+
+Before this revision the tail bench failed to run: signoff renames the inner nets of an extracted cell placed at the top of a deck, so ``.ic v(xcore.xamp.vint)`` became xcore.xamp_vint, a node that the joined extraction does not have. The bench now places core, bias and inductor in a wrapper of its own. Run so (``signoff sim signoff/vco.toml tail --corner tt``, extracted core, the table of the smaller bank), the tail with the loop closed and vint held at its settled voltage falls from 3.24 mA at 1.62 V to 2.31 mA at 1.80 V and 1.85 mA at 1.98 V (60.6%), while open loop it moves from 3.94 to 4.02 mA (2.1%). vint holds within 1 mV, the master's pmos diode keeps its source-gate voltage, and the steering gate gatea rises by about 18 mV over the range. Three scratch changes of the extracted netlist left that rise in place: the master's pmos diode and its copies at L 4 um (the tail still fell to 2.02 mA), lvt pmos at L 2 um (1.68 mA), and a cascode on the master nfet with its gate on nbias, alone and with the L 4 um copies (2.12 and 2.31 mA). Its source is not traced yet; the same path sets loopstep's envelope after a supply step. Both rows stand in signoff/pending.
 
 Real-number model with the loop
 -------------------------------
