@@ -125,6 +125,9 @@ Real-number model
    * - en
      - logic
      - high starts the bias delay, then the envelope grows
+   * - aac
+     - logic
+     - high: the integrator walks the tail down from its ceiling to the set point; low: the open-loop tail
    * - band[2:0]
      - logic
      - band code
@@ -143,8 +146,11 @@ Real-number model
    * - frequency
      - real, Hz
      - oscillation frequency, 0 while the core is off
+   * - control
+     - real, V
+     - the integrator's voltage, 0 at the ceiling
 
-The frequency follows omega^2 = 1/(LC) - (R_s/L)^2. L and R_s are the inductor's, at the corner's temperature. C is the sum of the core's capacitance at its bias point (vtune, the amplitude and the supply, with each band bit adding its own weight) and the inductor's own. The reactive power of the core's harmonic currents lowers omega by a Groszkowski term taken from the same block runs. The amplitude is the one at which the core's fundamental current, which the tail current sets, times the tank's parallel resistance returns the amplitude. After en rises the envelope waits for the bias delay and then grows from the tank's thermal noise at the rate given by the net conductance over twice the tank capacitance. Parameters ``STEP_PS`` and ``UPDATE_PS`` set the waveform's time step (10 ps) and the envelope's (50 ps).
+The frequency follows omega^2 = 1/(LC) - (R_s/L)^2. L and R_s are the inductor's, at the corner's temperature. C is the sum of the core's capacitance at its bias point (vtune, the amplitude and the supply, with each band bit adding its own weight) and the inductor's own. The reactive power of the core's harmonic currents lowers omega by a Groszkowski term taken from the same block runs. The amplitude is the one at which the core's fundamental current, which the tail current sets, times the tank's parallel resistance returns the amplitude. After en rises the envelope waits for the bias delay and then grows from the tank's thermal noise at the rate given by the net conductance over twice the tank capacitance. Parameters ``STEP_PS`` and ``UPDATE_PS`` set the waveform's time step (10 ps) and the envelope's (50 ps; the model bench uses 200 ps), and ``RATE_SCALE`` multiplies the integrator's rate (1; the model bench uses 16, because it compares settled points only).
 
 The model bench runs 22 transistor transients per corner (the ten tune points and the sixteen bands points) and the model at the same points. Its worst error over both sets is the row model_agreement, at most 1.5%. The worst error at every corner is in the table of figures above, and the points at tt are below.
 
@@ -157,7 +163,7 @@ Layout
 
    vco_core as drawn by ``layout/vco_core.tcl``: decoupling, bank, varactors and gm cell stacked about the tank axis, with the tank bus on metal5.
 
-The drawn core is 259 x 459 um and the drawn bias 65 x 174 um. outp and outn are pinned on metal5 at the top edge of the core (x from -16 to -6 um and from 6 to 16 um about the tank axis), where the inductor attaches. vdd and vss are metal3 straps along both sides, pinned at the bottom left corner, and the other pins reach the core's left edge on metal2.
+The drawn core is 259 x 691 um and the drawn bias 65 x 174 um (bounding boxes of build/layout/*.gds of this revision). outp and outn are pinned on metal5 at the top edge of the core (x from -16 to -6 um and from 6 to 16 um about the tank axis), where the inductor attaches. vdd and vss are metal3 straps along both sides, pinned at the bottom left corner, and the other pins reach the core's left edge on metal2.
 
 Sources
 -------
