@@ -106,6 +106,47 @@ The band pins are static. After the band code steps from 000 to 111 or back whil
 
 A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide_rails). vtune drives only gates and the drain of the mid pairs' clamp follower, whose sink takes a few tens of nA, so the DC current into vtune stays below 0.1 uA over the tuning range (row vtune_current). It is taken from the operating point of each tune point.
 
+Amplitude regulation
+--------------------
+
+With aac high, vco_amp holds the differential swing near its set point by steering the tail below a ceiling of 84 times the reference current. The figures below are from the CI run of revision d96a48f (extracted core and bias), with every regulated point started at its settled integrator voltage. They are not in the tables further down, which are the open-loop core's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set point (model bench)
+     - Regulated swing, tune points
+     - Supply current, tune points
+     - Start-up to 90%
+   * - tt
+     - 1.66 Vpp
+     - 1.59 to 1.68 Vpp
+     - 3.76 mA
+     - 76.2 ns
+   * - ss_cold
+     - 1.66 Vpp
+     - 1.57 to 1.66 Vpp
+     - 3.11 mA
+     - 100.1 ns
+   * - ss_hot
+     - 1.54 Vpp
+     - 1.47 to 1.60 Vpp
+     - 5.47 mA
+     - 133.2 ns
+   * - ff_cold
+     - 1.82 Vpp
+     - 1.78 to 1.80 Vpp
+     - 2.51 mA
+     - 48.8 ns
+   * - ff_hot
+     - 1.72 Vpp
+     - 1.67 to 1.74 Vpp
+     - 4.36 mA
+     - 58.8 ns
+
+Over the eight crossings the regulated swing is 1.30 to 1.97 Vpp. With aac low at tt the swing is 1.89 Vpp and the supply current 4.27 mA. The loop is slow: its crossover is 2.5 to 39 kHz, so after a 0.1 V supply step the envelope follows the tail by up to 15.6% (tt) before the loop moves, and the start-up from the integrator's ceiling overshoots the settled amplitude by 29% (ss_hot) to 126% (ff_cold), which puts up to 2.45 V on the on-state bank switch. These are open items (``signoff/pending``).
+
 Phase noise
 -----------
 
@@ -190,6 +231,6 @@ Sources
      - ``make plots`` of revision 5cc71ba
      - drawn layout of vco_core, build/layout/vco_core.gds
 
-The tables and plots below Pins and Operating conditions are those of revision 5cc71ba, the open-loop core before the amplitude loop, and were not written again for this revision: ``make tables`` needs ``make settling`` of the same revision, which was not run. The section Amplitude regulation gives the figures of this revision.
+The tables and plots below Pins and Operating conditions are those of revision 5cc71ba, the open-loop core before the amplitude loop, and were not written again for this revision: ``make tables`` needs ``make settling`` of the same revision, which was not run. The section Amplitude regulation gives the loop's figures of revision d96a48f.
 
 The tables in ``doc/tables/`` are written by ``make tables`` (``scripts/datasheet_tables.tcl``) and the plots in ``doc/plots/`` by ``make plots`` (``scripts/plots.tcl``) from those run folders, and neither is edited by hand.

@@ -644,7 +644,7 @@ In the measurement run of revision d57c9cc (all configurations in a fresh clone,
 Regulated swing and the band plan
 ---------------------------------
 
-The open-loop core swung up to 3.2 Vpp at ff_cold, and a larger swing raises the varactors' mean capacitance, so the fast corners sat lower in frequency than their capacitance alone would put them. Held near 1.8 Vpp, band 0 at ff_cold rose to 2.3462 GHz at vtune 0.9 V (settle check run) and 2.3085 GHz at 1.4 V (tune bench of the measurement run), against coverage_low's 2.30 GHz, and to 2.3472 GHz at ss, 1.98 V, -40 C with res and cap low. A larger bank moves band 0 down and band 7 only a little, because an off cell adds its switch's small capacitance in series. Bank MIMs of 12.5 um instead of 11.85 um (scratch runs from a copy of the project with the table of the smaller bank) gave band 0 at ff_cold 2.2946 GHz at 0.9 V, 2.3321 to 2.2632 GHz over the bands bench, 15.5 MHz of overlap between bands at ff_cold, band 7 at ff, 1.62 V, 85 C with res and cap high 5 MHz lower (2.5405 GHz at 0.9 V), and band 0 at ss, 1.98 V, -40 C with res and cap low 2.3324 GHz at 0.9 V. That crossing needs about 40 MHz more below 0.9 V, so the cells are now 12.7 um (about 330 fF a side). The rows at the five corners and at the crossings are those of the final run in the README.
+The open-loop core swung up to 3.2 Vpp at ff_cold, and a larger swing raises the varactors' mean capacitance, so the fast corners sat lower in frequency than their capacitance alone would put them. Held near 1.8 Vpp, band 0 at ff_cold rose to 2.3462 GHz at vtune 0.9 V (settle check run) and 2.3085 GHz at 1.4 V (tune bench of the measurement run), against coverage_low's 2.30 GHz, and to 2.3472 GHz at ss, 1.98 V, -40 C with res and cap low. A larger bank moves band 0 down and band 7 only a little, because an off cell adds its switch's small capacitance in series. Bank MIMs of 12.5 um instead of 11.85 um (scratch runs from a copy of the project with the table of the smaller bank) gave band 0 at ff_cold 2.2946 GHz at 0.9 V, 2.3321 to 2.2632 GHz over the bands bench, 15.5 MHz of overlap between bands at ff_cold, band 7 at ff, 1.62 V, 85 C with res and cap high 5 MHz lower (2.5405 GHz at 0.9 V), and band 0 at ss, 1.98 V, -40 C with res and cap low 2.3324 GHz at 0.9 V. That crossing needs about 40 MHz more below 0.9 V, so the cells are now 12.7 um (about 330 fF a side). In the CI run of revision d96a48f band 0 reaches 2.244 GHz at ff_cold and 2.280 GHz at that crossing, band 7 2.673 GHz at ss_hot and 2.621 GHz at ff, 1.62 V, 85 C with res and cap high, and adjacent bands overlap by 9.1 MHz at worst (ss_cold).
 
 Tail current with the loop closed
 ---------------------------------

@@ -21,58 +21,60 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
-The table below is the open-loop core of revision 5cc71ba, before the amplitude loop, and is kept for comparison. This revision adds vco_amp, and on its extracted core the regulated points do not yet settle within their records (design notes, Regulated points on the extraction), so most regulated rows stand in `signoff/pending`. The run of this revision is summarised after the table.
-
-The figures below come from the CI run of revision 5cc71ba in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`). vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs.
+The figures below come from the CI run of revision d96a48f in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`). vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs. Every regulated point starts from the settle table of the same revision (`make settle-table`, outside CI).
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.175 GHz | tt | tune | extracted | met |
-| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.670 GHz | tt | tune | extracted | met |
-| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.210 GHz | ff_cold | tune | extracted | met |
-| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.622 GHz | ff_cold | tune | extracted | met |
-| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 6.3 MHz | ff_cold | bands | extracted | met |
-| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 2.37 | ss_cold | tune | extracted | met |
-| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 2.32 | ss_cold | tune | extracted | met |
-| differential swing (swing) | at least 0.8 Vpp | 0.853 Vpp | ss_hot | tune | extracted | met |
-| 90% amplitude after enable (startup) | at most 200 ns | 171.8 ns | ss_hot | startup | extracted | met |
-| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 6.10% | ff_cold | tail | extracted | met |
-| the same with mismatch, 10 samples at -40, 27 and 85 C (tail_supply_mismatch) | at most 10% | 3.73% | tt, -40 C | tail | extracted | met |
-| supply current of core and bias (supply_current) | at most 4.5 mA | 4.32 mA | tt only | tune | extracted | met |
-| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 91.8 ns | ff_cold | bias | extracted | met |
+| lowest band reaches 2.30 GHz at tt (function_tt_low) | at most 2.30 GHz | 2.124 GHz | tt | tune | extracted | met |
+| highest band reaches 2.60 GHz at tt (function_tt_high) | at least 2.60 GHz | 2.775 GHz | tt | tune | extracted | met |
+| lowest band reaches 2.30 GHz (coverage_low) | at most 2.30 GHz | 2.244 GHz | ff_cold | tune | extracted | met |
+| highest band reaches 2.60 GHz (coverage_high) | at least 2.60 GHz | 2.673 GHz | ss_hot | tune | extracted | met |
+| adjacent bands overlap (coverage_gapless) | at least 0 MHz | 9.1 MHz | ss_cold | bands | extracted | met |
+| KVCO max over min, band 0 (kvco_ratio_low) | at most 3 | 2.52 | ss_cold | tune | extracted | met |
+| KVCO max over min, band 7 (kvco_ratio_high) | at most 3 | 2.30 | ss_cold | tune | extracted | met |
+| differential swing (swing) | at least 0.8 Vpp | 1.468 Vpp | ss_hot | tune | extracted | met |
+| 90% amplitude after enable (startup) | at most 200 ns | 133.2 ns | ss_hot | startup | extracted | met |
+| tail current change over 1.62 to 1.98 V (tail_supply) | at most 10% | 81.2% | ss_cold | tail | extracted | missed, listed |
+| the same with mismatch (tail_supply_mismatch) | at most 10% | not measured | | tail | extracted | missed, listed |
+| supply current of core and bias (supply_current) | at most 4.5 mA | 3.76 mA | tt only | tune | extracted | met |
+| bias start-up after power-up and enable (bias_startup) | at most 200 ns | 76.4 ns | ss_cold | bias | extracted | met |
 | inductor SRF ratio, DCM against pi model (inductor_srf_ratio) | 1 to 2 | 1.645 | every corner | inductor | inductor model | met |
 | inductor differential Q at 2.4 GHz (inductor_q) | 7.8 to 8.2 | 8.03 | tt only | inductor | inductor model | met |
-| model against extracted transistors (model_agreement) | at most 1.5% | 0.59% | ff_cold | model | model and extracted | met |
-| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | -110.3 dBc/Hz | ss_hot | noise | extracted, estimate | missed, stretch |
-| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.840 V | ss_cold | tune | extracted | met |
-| the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.939 V | ff_cold | rails | extracted | met |
-| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.713 V | ff_cold | bands | extracted | met |
+| model against extracted transistors (model_agreement) | at most 1.5% | 0.84% | ss_hot | model | model and extracted | met |
+| phase noise at 1 MHz, stretch (phase_noise) | at most -112 dBc/Hz | -95.5 dBc/Hz | ff_cold | noise | extracted, estimate | missed, stretch |
+| regulated swing over the tune and bands points (regulated_swing_*, own rows) | 1.1 to 2.0 Vpp | 1.464 to 1.803 Vpp | ss_hot, ff_cold | tune, bands | extracted | met |
+| largest voltage on a varactor, bank switch or pair over the start-up (startup_stress, own row) | at most 1.98 V | 2.454 V | ff_cold | startup | extracted | missed, listed |
+| envelope deviation after a 0.1 V supply step (loopstep_supply, own row) | at most 10% | 15.6% | tt | loopstep | extracted | missed, listed |
+| restart from the integrator's floor in band 0 (loopstep_restart, own row) | restarts | no restart in 2 us | ss_hot only | loopstep | extracted | missed, listed |
+| swing, start-up, supply current and an aac toggle with aac low (openloop_*, own rows) | 0.8 Vpp, 200 ns, 4.5 mA, oscillating | 1.886 Vpp, 82.9 ns, 4.27 mA, oscillating | tt only | openloop | extracted | met |
+| lowest pole from vtune to a varactor group's bias (tuneport_pole, own row) | at least 10 MHz | 0.024 MHz | ss_hot | tuneport | extracted | missed, listed |
+| varactor gate-oxide voltage (varactor_oxide, own row) | at most 1.98 V | 1.696 V | ss_cold | tune | extracted | met |
+| the same with vtune at 0 V and at vdd (varactor_oxide_rails, own row) | at most 1.98 V | 1.780 V | ss_cold | rails | extracted | met |
+| off bank switch, gate to drain (bank_switch_off_stress, own row) | at most 1.98 V | 1.462 V | ff_cold | bands | extracted | met |
 | DC current into vtune, 0.4 to 1.4 V (vtune_current, own row) | at most 0.1 uA | 0.035 uA | ff_cold | tune | extracted | met |
-| supply current with en low (disabled_current, own row) | at most 1 uA | 0.51 uA | ff_hot | off | extracted | met |
-| ripple at the core's vdd through 1 ohm and 1 nH (supply_ripple, own row) | at most 50 mVpp | 21.4 mVpp | ff_cold | tune | extracted | met |
-| bias start-up with mismatch, 10 samples at -40, 27 and 85 C (bias_startup_mismatch, own row) | at most 200 ns | 74.7 ns | tt, -40 C | bias | extracted | met |
+| supply current with en low (disabled_current, own row) | at most 1 uA | 0.48 uA | ff_hot | off | extracted | met |
+| ripple at the core's vdd through 1 ohm and 1 nH (supply_ripple, own row) | at most 50 mVpp | 6.0 mVpp | ss_cold | tune | extracted | met |
+| bias start-up with mismatch, 10 samples at -40, 27 and 85 C (bias_startup_mismatch, own row) | at most 200 ns | 71.6 ns | tt, -40 C | bias | extracted | met |
 | start-up device gate after release, with mismatch (startup_release, own row) | -0.1 to 0.3 V | 0.0005 V | tt | bias | extracted | met |
 | unsettled tune, bands and rail points (tune_settled, bands_settled, rails_settled, own rows) | 0 | 0 | every corner | tune, bands, rails | extracted | met |
 
-In this revision's run of `signoff/vco.toml` (`.ci/run` in a fresh clone of revision 49cc2b6, read from its run folders before the run ended; extracted vco_core and vco_bias, vco_ind schematic) the tune points failed their two-window test at every corner (5 to 10 of 10), and the bands points likewise (14 to 16 of 16), with the regulated swing at 1.36 to 2.28 Vpp over the points that printed it, because the envelope had not settled within the 80 ns records. Start-up reached 90% in 48 to 98 ns, and the largest voltage over the start-up was 2.05 to 2.43 V, on the on-state bank switch. The bias start-up (54.5 to 76.4 ns) and the inductor rows are unchanged. These rows stand in `signoff/pending` with their figures, and the verdict is SIGNOFF OPEN, not a sign-off.
+The verdict of `signoff/vco.toml` is SIGNOFF OPEN, not a sign-off: every row above marked listed stands in `signoff/pending` with its figure and reason, and the three planted circuit faults are caught. The tail rows are measured with the integrator held at its settled voltage over supply steps of 60 ns: the steered tail follows the supply (design notes, Tail current with the loop closed), and at ff_cold and ff_hot the frequency still moves at the end of a step, so the bench prints no value there.
 
-In revision 5cc71ba the verdict of `signoff/vco.toml` was SIGNOFF PASS, with its two planted faults caught. The stretch row phase_noise gates nothing and is printed as missed at ss_hot, where it stands in `signoff/pending` with its best figure; it is met at the other four corners (-113.0 to -114.8 dBc/Hz).
+`signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, its own row (the disabled supply current of the core as Magic extracts it) and the layout fault caught; its verdict is SIGNOFF PASS. `signoff/vco_bias.toml` (kind analog) gives zero DRC errors, an LVS match of the drawn bias and its own row, bias_enable_start; its verdict is SIGNOFF PASS.
 
-`signoff/vco_core.toml` (kind analog) gives zero DRC errors in Magic and KLayout, an LVS match of the drawn core against cells/vco_core.spice, its own row, the disabled supply current of the core as Magic extracts it (at most 0.0098 uA at tt, ss_hot and ff_cold), and the layout fault caught; its verdict is SIGNOFF PASS. `signoff/vco_bias.toml` (kind analog) gives zero DRC errors, an LVS match of the drawn bias and its own row, bias_enable_start, the time for the bias supply current to settle within 10% after en rises with the core's loads as kit devices: 63.3 ns at tt, 61.3 ns at ss_hot and 55.5 ns at ff_cold against at most 200 ns. Its verdict is SIGNOFF PASS.
+`signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Band 0 reaches 2.280 GHz at worst (ss, 1.98 V, -40 C, res and cap low) and band 7 2.621 GHz (ff, 1.62 V, 85 C, res and cap high); the regulated swing is 1.30 to 1.97 Vpp, so crossing_swing, which was listed at 0.735 Vpp before the loop, is met. Only crossing_tail_supply is listed, so that verdict is SIGNOFF OPEN, not a sign-off.
 
-`signoff/vco_crossings.toml` runs the shortest bench of each block at eight crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, ff with res and cap high and ss with them low at -40 and 85 C, sf and fs). Every crossing row is met but the swing at ff, 1.98 V, 85 C with res and cap high, 0.735 Vpp against 0.8 Vpp, which is listed in `signoff/pending`, so that verdict is SIGNOFF OPEN, not a sign-off. The design notes give the whole crossing table.
+By corner, in the same run (tune bench for the ranges, swing and current; model bench for the set point and the model's worst error):
 
-In band 0 the oscillating core draws the following tail current (tail bench) and swings as follows (tune bench, band 0, vtune 0.4 to 1.4 V), all in the same run. The pmos pair limits the swing at the fast corners, and the tail current limits it at ss_hot, where R_p is lowest.
+| Corner | Band 0, 1.4 to 0.4 V | Band 7, 1.4 to 0.4 V | Regulated swing | Supply current | Set point (model bench) | Model error, worst point |
+|---|---|---|---|---|---|---|
+| tt | 2.125 to 2.196 GHz | 2.639 to 2.775 GHz | 1.59 to 1.68 Vpp | 3.76 mA | 1.66 Vpp | 0.24% |
+| ss_cold | 2.091 to 2.160 GHz | 2.668 to 2.814 GHz | 1.57 to 1.66 Vpp | 3.11 mA | 1.66 Vpp | 0.27% |
+| ss_hot | 2.000 to 2.073 GHz | 2.531 to 2.673 GHz | 1.47 to 1.60 Vpp | 5.47 mA | 1.54 Vpp | 0.84% |
+| ff_cold | 2.244 to 2.311 GHz | 2.736 to 2.860 GHz | 1.78 to 1.80 Vpp | 2.51 mA | 1.82 Vpp | 0.32% |
+| ff_hot | 2.162 to 2.224 GHz | 2.606 to 2.714 GHz | 1.67 to 1.74 Vpp | 4.36 mA | 1.72 Vpp | 0.27% |
 
-| Corner | Tail at 1.62 / 1.80 / 1.98 V | Band 0 swing | Band 0 range | Model error, worst point |
-|---|---|---|---|---|
-| tt | 3.92 / 3.99 / 4.02 mA | 1.94 to 2.00 Vpp | 2.175 to 2.246 GHz | 0.20% |
-| ss_cold | 3.26 / 3.30 / 3.34 mA | 1.92 to 1.96 Vpp | 2.149 to 2.220 GHz | 0.44% |
-| ss_hot | 3.21 / 3.27 / 3.31 mA | 0.85 to 0.98 Vpp | 2.071 to 2.162 GHz | 0.40% |
-| ff_cold | 4.66 / 4.85 / 4.96 mA | 3.20 to 3.21 Vpp | 2.210 to 2.258 GHz | 0.59% |
-| ff_hot | 4.90 / 5.07 / 5.15 mA | 2.26 to 2.31 Vpp | 2.199 to 2.259 GHz | 0.06% |
-
-The CI run took 18.9 minutes on 8 cores and 123 core-minutes in all (`/usr/bin/time` around `.ci/run`). The datasheet (`doc/datasheet.rst`) gives every band's range at each corner, KVCO, start-up, frequency pushing, phase noise and band settling from the same run and from `make settling` of the same revision.
+The CI run took 48.5 minutes on 8 cores and 278 core-minutes in all (`/usr/bin/time` around `.ci/run`), over the 30 minutes and 180 core-minutes that CI is allowed; this stands in `signoff/pending` (vco_ci_time). Later commits change documents and the reasons in `signoff/pending` only. The datasheet's tables and plots are still those of revision 5cc71ba, the open-loop core, and say so.
 
 ## Pins
 
