@@ -85,6 +85,12 @@ proc band_curve {points} {
     return [list $tunes $frequencies]
 }
 
+# smallest and largest differential swing over a bench's points
+proc print_swing_range {swings} {
+    puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
+    puts [format "swing_max_vpp = %.4f" [tcl::mathfunc::max {*}$swings]]
+}
+
 # figures common to every oscillating bench
 proc print_summary {results failed} {
     set frequencies {}
@@ -117,8 +123,7 @@ proc print_summary {results failed} {
     if {$drifts ne ""} {
         puts [format "drift_max_mhz = %.4f" [expr {[tcl::mathfunc::max {*}$drifts] / 1e6}]]
     }
-    puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
-    puts [format "swing_max_vpp = %.4f" [tcl::mathfunc::max {*}$swings]]
+    print_swing_range $swings
     puts [format "idd_max_ma = %.4f" [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]]
     puts [format "vox_max_v = %.4f" [tcl::mathfunc::max {*}$peaks]]
     puts [format "ripple_max_mv = %.3f" [expr {[tcl::mathfunc::max {*}$ripples] * 1e3}]]
@@ -152,6 +157,7 @@ proc print_bands {folder} {
     # the probed switch is bit 0, on in even band codes (band 0 has every switch on)
     set off {}
     set on {}
+    set swings {}
     dict for {band points} $results {
         foreach point $points {
             if {$band % 2 == 1} {
@@ -159,6 +165,7 @@ proc print_bands {folder} {
             } else {
                 lappend on [lindex $point 4]
             }
+            lappend swings [lindex $point 2]
         }
     }
     if {$off ne ""} {
@@ -167,15 +174,8 @@ proc print_bands {folder} {
     if {$on ne ""} {
         puts [format "vgd_on_max_v = %.4f" [tcl::mathfunc::max {*}$on]]
     }
-    set swings {}
-    dict for {band points} $results {
-        foreach point $points {
-            lappend swings [lindex $point 2]
-        }
-    }
     if {$swings ne ""} {
-        puts [format "swing_min_vpp = %.4f" [tcl::mathfunc::min {*}$swings]]
-        puts [format "swing_max_vpp = %.4f" [tcl::mathfunc::max {*}$swings]]
+        print_swing_range $swings
     }
     set bands [lsort -integer [dict keys $results]]
     set overlaps {}
