@@ -565,6 +565,12 @@ Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noi
    * - A comparison in a control-block let wrote a file.
      - ``<`` in let is taken as input redirection.
      - Comparisons in let use lt, ge, and, or.
+   * - signoff/vco_core.toml's off bench stopped on an ngspice error (CI run of revision 49cc2b6).
+     - The shared fixture set the integrator's start on xdut.xcore.xamp.vint, and the core as signoff extracts it alone carries no such node.
+     - The start is its own include (benches/integrator_start.spice), read by the regulated benches only.
+   * - The regulated_swing_bands rows printed no value (measurement run of revision d57c9cc).
+     - The bands post script printed the stress and overlap figures but not the swing.
+     - It prints swing_min_vpp and swing_max_vpp with the same lines as the tune summary, and a test case checks them.
    * - The held vint's zero sat up to 70 mV from the free loop's settled voltage.
      - The holding source also carries the dead-zone skip's charge, which the free loop does not balance.
      - The bracketing uses the detector error vpeak - vset instead of the holding current.
@@ -679,4 +685,4 @@ With aac high the model's integrator moves at the slope that the detector's bloc
      - The settled-start includes come before the save, and the bench fails on the ngspice error line.
    * - The model bench took over 20 minutes at each corner and set the length of the whole CI run (revision 49cc2b6: about 7 minutes of block runs, 2 of the detector run, 3 of Icarus and 11 of transients at tt).
      - Every transistor run used the tune bench's 4 ps step, and the model walked its loop at the circuit's rate for 10 us and 4 us per band.
-     - Block runs, detector run and transients at an 8 ps step, which reads about 0.08% below 4 ps (noise bench, Time step); the model run at sixteen times the integrator rate (RATE_SCALE), 3 us after en and 1.2 us per band change, because its compared points are settled ones. At four times the model was still walking down from its ceiling in band 0 after 3 us (integrator 0.363 V against 0.574 V, model bench of the CI run of revision d57c9cc at tt), which read 3.4% low in band 0 and 4.6% low in band 7; at sixteen times, on that run's fitted package, the integrator reads 0.578 V in band 0 and 0.604 V in band 7, within 0.16% of the frequencies of the run with four times the rate, 10 us and 4 us. signoff schedules the benches by its own order, so the model bench's place in signoff/vco.toml does not make it start first.
+     - Block runs, detector run and transients at an 8 ps step, which reads about 0.08% below 4 ps (noise bench, Time step); the model run at sixteen times the integrator rate (RATE_SCALE), 3 us after en and 1.2 us per band change, because its compared points are settled ones. At four times the model was still walking down from its ceiling in band 0 after 3 us (integrator 0.363 V against 0.574 V, model bench of the CI run of revision d57c9cc at tt), which read 3.4% low in band 0 and 4.6% low in band 7; at sixteen times, on that run's fitted package, the integrator reads 0.578 V in band 0 and 0.604 V in band 7, within 0.16% of the frequencies of the run with four times the rate, 10 us and 4 us. Moving the model bench to the head of signoff/vco.toml did not make it start first, because signoff schedules the benches by its own order, so the list keeps its old order.
