@@ -1,5 +1,5 @@
 * vco_amp: peak detector, set point, integrator and tail steering
-.subckt vco_amp outp outn aac en iref vbn vbs istr vdd vss
+.subckt vco_amp outp outn aac en iref vbn vbs vdd vss
 
 * mode logic
 xaacp aacb aac vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

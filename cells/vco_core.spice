@@ -8,7 +8,7 @@
 xgm outp outn iref vbn vdd vss vco_gm
 xvar outp outn vtune istr vdd vss vco_var
 xbank outp outn band0 band1 band2 en vdd vss vco_bank
-xamp outp outn aac en iref vbn vbs istr vdd vss vco_amp
+xamp outp outn aac en iref vbn vbs vdd vss vco_amp
 
 * supply decoupling, about 20 pF of nmos gate on vdd
 * l 1 um keeps the channel's rc near 3 ps, short against the 2f ripple

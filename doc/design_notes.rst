@@ -639,6 +639,9 @@ Each drawn block has its own Magic script in layout/, sourced by ``layout/vco_co
    * - With the straps the extracted loop balanced near 2.3 Vpp at tt, above the 2.0 Vpp bound: the error read +0.05 V at 3.0 Vpp (vint 0.45 V) and -0.156 V with no swing.
      - The remaining gate wiring still lowers the detector's slope to about two thirds of the schematic's.
      - The set-point and clamp taps were lowered to two thirds of their height on the string (xrset 87 to 58 um, xrclamp 118 to 79 um, xrtop 181.6 to 249.6 um, the string's total kept).
+   * - vco_amp listed a port istr that no device inside it used, and the drawn cell carried no istr label, so the block could not be compared with its schematic alone. The LVS of vco_core matched all the same, because istr reaches vco_var there.
+     - The unit currents were first copied from the varactor string's diode on istr, and the port stayed when they became copies of the devices on iref.
+     - The port is gone from vco_amp and from its instance in vco_core. The extraction of vco_core is unchanged. With a GDS of each block written by its own script and a scratch configuration of kind analog, ``signoff run --only lvs`` matches vco_gm, vco_var, vco_bank and vco_amp alone; with the port, vco_amp's failed on "the port istr has no label on a drawn shape of the top cell".
 
 Regulated points on the extraction
 ----------------------------------

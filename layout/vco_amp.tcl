@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-set amp_ports {iref vbn vbs istr en aac}
+set amp_ports {iref vbn vbs en aac}
 set amp_probes {vint vpeak vfloor vset vgb gatep gaten}
 
 # metal2 riser from a metal3 point to its track
