@@ -289,6 +289,50 @@ proc measure::amplitudes {time values width} {
     return $result
 }
 
+# smallest peak-to-peak swing over the windows after the first one that reaches rise,
+# as the swing and the start of its window; a trailing part window is left out
+proc measure::swing_after_rise {time values start width rise} {
+    set risen 0
+    set smallest ""
+    set smallest_t ""
+    set begin $start
+    set low ""
+    set high ""
+    foreach t $time v $values {
+        if {$t < $start} {
+            continue
+        }
+        while {$t >= $begin + $width} {
+            if {$low ne ""} {
+                set swing [expr {$high - $low}]
+                if {$risen && ($smallest eq "" || $swing < $smallest)} {
+                    set smallest $swing
+                    set smallest_t $begin
+                }
+                if {$swing >= $rise} {
+                    set risen 1
+                }
+            }
+            set begin [expr {$begin + $width}]
+            set low ""
+            set high ""
+        }
+        if {$low eq "" || $v < $low} {
+            set low $v
+        }
+        if {$high eq "" || $v > $high} {
+            set high $v
+        }
+    }
+    if {!$risen} {
+        error "the swing never reached $rise"
+    }
+    if {$smallest eq ""} {
+        error "no whole window after the first rise"
+    }
+    return [list $smallest $smallest_t]
+}
+
 # time from enable until the envelope first reaches 90% of a given final amplitude
 proc measure::t90_to {time values enable final_amplitude} {
     if {$final_amplitude <= 0} {

@@ -239,6 +239,13 @@ proc write_startup {folder {regulated 0.6} {start 0.65} {pmos 1.3}} {
     close $out
     write_record [file join $folder startup_settled.dat] 120e-9 [list t "expr {$regulated}"] {t {expr {0.65}}}
     write_text [file join $folder settled.txt] "$start -200e6"
+    write_text [file join $folder free_runs.txt] "band0 startup.dat"
+}
+
+# a free run whose envelope rises to 0.8 V at en (20 ns) and dips to depth between 200 and 260 ns
+proc write_free_run {path depth} {
+    set envelope [list t [format {expr {$t < 20e-9 ? 0.0 : ($t > 200e-9 && $t < 260e-9 ? %g : 0.8)}} $depth]]
+    write_record $path 400e-9 $envelope {t {expr {$t < 20e-9 ? 0.0 : 1.8}}}
 }
 
 test startup-regulated {t90 against the regulated 0.6 V: 90% is 0.54 V, reached after 15.5 ns} -body {
@@ -275,6 +282,53 @@ test startup-missing-settled {a missing settled run fails} -body {
     file delete [file join $folder startup_settled.dat]
     print_startup $folder 1.8
 } -returnCodes error -match glob -result {missing waveform*}
+
+test startup-free-dip {a dip to 0.2 V of envelope after the rise reads 0.4 Vpp, and the end 1.6 Vpp} -body {
+    set folder [makeDirectory startup_free_dip]
+    write_startup $folder
+    write_free_run [file join $folder startup.dat] 0.2
+    set text [capture_output print_startup $folder 1.8]
+    list [near [figure $text swing_free_min_vpp] 0.4 0.01] [near [figure $text band0_swing_end_vpp] 1.6 0.01]
+} -result {1 1}
+
+test startup-free-both-orders {the deeper dip of two free runs is taken whichever run has it} -body {
+    set first [makeDirectory startup_free_first]
+    write_startup $first
+    write_free_run [file join $first startup.dat] 0.3
+    write_free_run [file join $first startup_band7.dat] 0.6
+    write_text [file join $first free_runs.txt] "band0 startup.dat\nband7 startup_band7.dat"
+    set second [makeDirectory startup_free_second]
+    write_startup $second
+    write_free_run [file join $second startup.dat] 0.6
+    write_free_run [file join $second startup_band7.dat] 0.3
+    write_text [file join $second free_runs.txt] "band0 startup.dat\nband7 startup_band7.dat"
+    set one [capture_output print_startup $first 1.8]
+    set two [capture_output print_startup $second 1.8]
+    list [near [figure $one swing_free_min_vpp] 0.6 0.01] [near [figure $two swing_free_min_vpp] 0.6 0.01] \
+        [near [figure $one band7_swing_min_vpp] 1.2 0.01] [near [figure $two band7_swing_min_vpp] 0.6 0.01]
+} -result {1 1 1 1}
+
+test startup-free-never {a free run that never reaches 0.8 Vpp fails} -body {
+    set folder [makeDirectory startup_free_never]
+    write_startup $folder
+    write_record [file join $folder startup_band7.dat] 400e-9 {t {expr {0.3}}} {t {expr {$t < 20e-9 ? 0.0 : 1.8}}}
+    write_text [file join $folder free_runs.txt] "band0 startup.dat\nband7 startup_band7.dat"
+    print_startup $folder 1.8
+} -returnCodes error -match glob -result {the swing never reached 0.8}
+
+test startup-free-missing {a listed free run that is missing fails} -body {
+    set folder [makeDirectory startup_free_missing]
+    write_startup $folder
+    write_text [file join $folder free_runs.txt] "band0 startup.dat\nband7 startup_band7.dat"
+    print_startup $folder 1.8
+} -returnCodes error -match glob -result {missing waveform*}
+
+test startup-free-garbled {a garbled list of free runs fails} -body {
+    set folder [makeDirectory startup_free_garbled]
+    write_startup $folder
+    write_text [file join $folder free_runs.txt] "band0"
+    print_startup $folder 1.8
+} -returnCodes error -match glob -result {*bad line*}
 
 test startup-garbled-stress {a garbled stress record fails} -body {
     set folder [makeDirectory startup_garbled]

@@ -144,6 +144,34 @@ test kvco-order {tuning voltages out of order fail} -body {
 
 # start-up
 
+# 1 GHz sine, 20 ps samples, whose amplitude follows a command of time
+proc stepped_sine {stop amplitude} {
+    set time {}
+    set values {}
+    for {set i 0} {$i * 20e-12 <= $stop} {incr i} {
+        set t [expr {$i * 20e-12}]
+        lappend time $t
+        lappend values [expr {[apply $amplitude $t] * sin(2 * acos(-1) * 1e9 * $t)}]
+    }
+    return [list $time $values]
+}
+
+test swing-after-rise-known {a dip from 1.0 to 0.6 Vpp between 200 and 300 ns reads 0.6 Vpp from 200 ns} -body {
+    lassign [stepped_sine 500e-9 {t {expr {$t >= 200e-9 && $t < 300e-9 ? 0.3 : 0.5}}}] time values
+    lassign [measure::swing_after_rise $time $values 0 20e-9 0.8] swing at
+    list [near $swing 0.6 0.002] [near $at 200e-9 1e-12]
+} -result {1 1}
+
+test swing-after-rise-early {windows before the first rise are left out} -body {
+    lassign [stepped_sine 500e-9 {t {expr {$t < 100e-9 ? 0.2 : 0.5}}}] time values
+    near [lindex [measure::swing_after_rise $time $values 0 20e-9 0.8] 0] 1.0 0.002
+} -result 1
+
+test swing-after-rise-never {a swing that never reaches the rise fails} -body {
+    lassign [stepped_sine 500e-9 {t {expr {0.3}}}] time values
+    measure::swing_after_rise $time $values 0 20e-9 0.8
+} -returnCodes error -result {the swing never reached 0.8}
+
 test t90-known {exponential settling with tau 20 ns reaches 90% after 46 ns} -body {
     set time {}
     set values {}
