@@ -6,7 +6,12 @@ vbias vddbias 0 pwl(0 0 100n {vdd})
 vcore vddcore 0 pwl(0 0 100n {vdd})
 xbias en iref vbn vbs istr vddbias 0 vco_bias
 xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vddcore 0 vco_core
-xind outp outn ct 0 vco_ind
+
+* the inductor's two metal halves without their inductance
+* the tank keeps its operating point but does not oscillate, which the bias's start-up does not
+* need and which took six sevenths of each run
+rhalf1 outp ct sky130_fd_pr__res_generic_m5 w=12 l=800
+rhalf2 ct outn sky130_fd_pr__res_generic_m5 w=12 l=800
 
 * divider inputs
 xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -26,7 +31,7 @@ rb2 band2 0 1k
 .control
 set num_threads=1
 save vbias#branch v(en) v(vddbias) v(xbias.sense)
-tran 20p 600n 0 20p
+tran 20p 600n 0 100p
 let ibias = -vbias#branch
 let venable = v(en)
 let vsupply = v(vddbias)

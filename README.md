@@ -140,7 +140,7 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | startup | en rising with the supply up, growth from seeded tank noise, and a settled run for the final amplitude | t90_ns, stress_max_v (largest voltage across any varactor oxide, bank switch or pair device), overshoot_pct |
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V, the integrator started at its settled voltage | change_pct, tail_ma, f_1v62_mhz, f_1v80_mhz, f_1v98_mhz, pushing_mhz_per_v |
 | bandstep | band code stepped 000 to 111 and 111 to 000 while oscillating, vtune 0.9 V (no row; run outside CI by `make settling`) | settle_up_ns, settle_down_ns, settle_max_ns, f_final_up_mhz, f_final_down_mhz |
-| bias | supply ramp with en high, then en toggled | t_start_ns, kick_gate_v |
+| bias | supply ramp with en high, then en toggled; the tank has the inductor's metal without its inductance, so the core does not oscillate | t_start_ns, kick_gate_v |
 | enable | the bias alone with the core's loads as kit devices, en rising with the supply up (signoff/vco_bias.toml) | t_start_ns, ibias_ua |
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
 | model | command bench: block runs of the extracted core, bias and inductor, the real-number model in Icarus at the tune and bands points and over the band plan, and 22 transistor transients | error_max_pct, error_tune_max_pct, error_bands_max_pct, l_diff_nh, r_series_ohm, core_current_ma, bias_delay_ns |
