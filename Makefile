@@ -91,28 +91,30 @@ tables:
 clean:
 	rm -rf build
 
-# settled integrator voltages of the regulated benches, outside CI: about 4.5 minutes of one core
+# settled integrator voltages of the regulated benches, outside CI: about 7 minutes of one core
 # per band code (eight at each main corner, two at each crossing, band 0 at tt at -40 and 85 C, where
-# the tail bench's mismatch rows run); SETTLE_FLAGS=--schematic runs the schematics. Eight of the
-# whole-corner runs side by side run out of 24 GB: ngspice keeps every earlier plot of a run
+# the tail bench's mismatch rows run), one run per code so that make -j runs them side by side;
+# SETTLE_FLAGS=--schematic runs the schematics. A run is named config+corner+code+temperature
 SETTLE_MAIN := tt ss_cold ss_hot ff_cold ff_hot
 SETTLE_CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_high_cold ff_rc_high_hot ss_rc_low_cold ss_rc_low_hot sf fs
 SETTLE_FLAGS ?=
+SETTLE_RUNS := $(foreach corner,$(SETTLE_MAIN),$(foreach code,0 1 2 3 4 5 6 7,vco+$(corner)+$(code)+nominal)) \
+	$(foreach corner,$(SETTLE_CROSSINGS),$(foreach code,0 7,vco_crossings+$(corner)+$(code)+nominal)) \
+	vco+tt+0+-40 vco+tt+0+85
 
 .PHONY: settle-table
 
-settle-table: deps
-	@for corner in $(SETTLE_MAIN); do \
-		$(SIGNOFF) sim signoff/vco.toml settle --corner $$corner -j 1 $(SETTLE_FLAGS) --out build/settle/$$corner || exit 1; \
-	done
-	@for corner in $(SETTLE_CROSSINGS); do \
-		$(SIGNOFF) sim signoff/vco_crossings.toml settle --corner $$corner -j 1 $(SETTLE_FLAGS) --out build/settle/$$corner || exit 1; \
-	done
-	@for temp in -40 85; do \
-		$(SIGNOFF) sim signoff/vco.toml settle --corner tt --at temp=$$temp --at only_code=0 -j 1 $(SETTLE_FLAGS) --out build/settle/tt_$$temp || exit 1; \
-	done
-	tclsh scripts/settle_table.tcl benches/integrator_ic.inc $(foreach corner,$(SETTLE_MAIN) $(SETTLE_CROSSINGS),build/settle/$(corner)/spec/settle/$(corner)) \
-		build/settle/tt_-40/spec/settle/*/ build/settle/tt_85/spec/settle/*/
+settle-table: $(foreach run,$(SETTLE_RUNS),build/settle/$(run).done)
+	tclsh scripts/settle_table.tcl benches/integrator_ic.inc $(foreach run,$(SETTLE_RUNS),build/settle/$(run)/spec/settle/*/)
+
+build/settle/%.done: build/extracted/vco_core_merged.spice build/extracted/vco_bias_merged.spice benches/settle.sp | deps
+	@mkdir -p build/settle
+	@set -- $(subst +, ,$*); \
+	at="--at only_code=$$3"; \
+	if [ "$$4" != nominal ]; then at="--at temp=$$4 $$at"; fi; \
+	$(SIGNOFF) sim signoff/$$1.toml settle --corner $$2 $$at -j 1 $(SETTLE_FLAGS) --out build/settle/$* > build/settle/$*.log 2>&1 \
+		|| { tail -5 build/settle/$*.log; exit 1; }
+	@touch $@
 
 # the loop after a band change and the restart from the floor, outside CI: about 30 minutes
 # of one core per corner

@@ -83,6 +83,7 @@ bmidhigh umidhigh 0 v = v(umid) - v(uhigh)
 * detector gates raised by a current across their bias resistors so that the detector sits at
 * its regulating balance at the operating point; detbias is in uA
 .ic v(xdut.xcore.xamp.vint)={vint0}
+.ic v(xdut.xcore.xamp.lowflag)=0
 vhold holdsrc 0 {vhold}
 rhold holdsrc xdut.xcore.xamp.vint {rhold} noisy=0
 vdetbias detbias 0 0

@@ -162,20 +162,22 @@ foreach code 0 1 2 3 4 5 6 7
     set start = "$&start"
     set found = "$&found"
 
-    * free run from there, then the settled voltage extrapolated from three 10 ns means 150 ns
+    * free run from there, then the settled voltage extrapolated from three 20 ns means 600 ns
     * apart, as an exponential approach; no clean approach keeps the last mean
+    * the loop settles with a time constant of about 1 us, so the run is 2.4 us, at a 16 ps step
+    * because only the integrator is read
     alterparam vhold = $start
     alterparam vint0 = $start
     alterparam rhold = 1e12
     reset
-    tran 8p 450n 130n 8p
+    tran 16p 2400n 1180n 16p
     let vint = v(xdut.xcore.xamp.vint)
     let first = -1
     let second = -1
     let third = -1
-    meas tran first avg vint from=140n to=150n
-    meas tran second avg vint from=290n to=300n
-    meas tran third avg vint from=440n to=450n
+    meas tran first avg vint from=1180n to=1200n
+    meas tran second avg vint from=1780n to=1800n
+    meas tran third avg vint from=2380n to=2400n
     let settled = third
     let curve = first + third - 2 * second
     if first >= 0 & second >= 0 & third >= 0 & abs(curve) > 1e-6

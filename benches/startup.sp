@@ -37,6 +37,7 @@ ikick outn outp pwl(0 0 0.2n {kick} 0.7n {kick} 0.9n 0)
 
 * integrator start and the settled-start tables
 .ic v(xdut.xcore.xamp.vint)={vint0}
+.ic v(xdut.xcore.xamp.lowflag)=0
 vcorner cornerindex 0 {corner_index}
 btemper celsius 0 v=temper
 

@@ -34,6 +34,7 @@ ikick outn outp pwl(0 0 0.2n 20u 0.7n 20u 0.9n 0)
 * holds still over the record; vsup only tells the corner's nominal supply to the table
 .param corner_index=-1 vint0=0
 .ic v(xdut.xcore.xamp.vint)={vint0}
+.ic v(xdut.xcore.xamp.lowflag)=0
 vsup vnominal 0 {vdd}
 rnominal vnominal 0 1meg
 vcorner cornerindex 0 {corner_index}

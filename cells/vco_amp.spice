@@ -68,16 +68,24 @@ xholdfl vfloor vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * slope to about two thirds of the schematic's, so the set point sits two thirds as high
 * the clamp tap stays near 0.29 v above the set point: at 0.15 v the clamp took a
 * quarter of iref in regulation on the extracted core, and its gate node crept for 200 ns
+* vset sits 53 um up from vfloor; at 58 um the loop with its window regulated about 5% higher,
+* and at 55 um ss at -40 c with res and cap low reached 2.02 vpp
+* vhigh and vlow bound the window outside which the integrator is driven hard; vhigh sits
+* about 20 mv of detector error above the set point, clear of the comparator and transconductor
+* offsets, and vlow near 0.9 vpp of swing
 xpset vgb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtop vgb vclamp vss sky130_fd_pr__res_high_po w=0.35 l=181.6
-xrclamp vclamp vset vss sky130_fd_pr__res_high_po w=0.35 l=147
-xrset vset vfloor vss sky130_fd_pr__res_high_po w=0.35 l=58
+xrclamp vclamp vhigh vss sky130_fd_pr__res_high_po w=0.35 l=142
+xrhigh vhigh vset vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrlow vset vlow vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrfloor vlow vfloor vss sky130_fd_pr__res_high_po w=0.35 l=23
 xcset vset vfloor sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* transconductor, one unit a side, degenerated to about 2.4 us
+* transconductor, one unit a side, about 24 micro siemens with its 40 um degeneration
+* the linear loop then settles with a time constant near 1 us at tt
 xotail1 otapeak pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xotail2 otaset pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrota otapeak otaset vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrota otapeak otaset vss sky130_fd_pr__res_high_po w=0.35 l=40
 xinpk otamir vpeak otapeak vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinset vint vset otaset vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadd otamir otamir vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,38 +95,71 @@ xloado vint otamir vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 
 xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xclear vint hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* master steering current, at most one unit
-xmaster master vint limit vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpmaster master master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcopya gatea master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcopyb gateb master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* master steering current, one sixteenth of the steered current, at most twelve units
+* the source resistor keeps the tail's slope near 25 ma/v over most of the range
+* instead of an exponential that sat at every settled point
+xmaster master vint degen vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmaster degen limit vss sky130_fd_pr__res_high_po w=0.35 l=10
+xlimit limit nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* wide copies, because at ss and 1.62 v a 2 um diode left the master in triode near the floor
+xpmaster master master vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpcopya gatea master vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpcopyb gateb master vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* dead-zone skip
-* while the master carries less than about 20 na, four units charge vint, so a
-* core released at the ceiling reaches the steering range in under 1 us
-* instead of integrating through the master's threshold; off while aac is low
-xpcopyc idle master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidle idle nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpresrc presrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lower stop at the steering edge
+* a follower holds vint where the master steers about 2% of iref, so a core released
+* at the ceiling starts there; above the stop it leaks, about e-fold per 38 mv
+* xwake runs at the master's density at that current, xstoprep four times xstop's width
+xpstop stoptop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstoprep stoptop stoptop stopmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xwake stopmid stopmid vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=1 nf=4 ad=3.77 as=4.71 pd=30.02 ps=37.5
+* eight units, more than the restart sink and the transconductor together, off while aac is low
+xpresrc presrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpresw preon aacb presrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre vint idle preon vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop preon stoptop vint vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* window above the set point
+* two units charge vint while vpeak is above vhigh
+xhightail hightail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhighpeak vss vpeak hightail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhighref highflag vhigh hightail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhighload highflag nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighsw boostd highflag boostsink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboostsink boostsink nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboostd boostd boostd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost vint boostd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* window below the set point
+* a core that stops or nearly does has vint pulled down to the stop by four units,
+* where it restarts near its ceiling
+* the flag's mim delays the pull by about 100 ns, longer than a swing takes to build, and
+* hold clears it, so neither an enable nor a start with vint already set fires it
+xlowtail lowtail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowpeak lowflag vpeak lowtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlowref vss vlow lowtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlowload lowflag nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowdelay lowflag vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xlowoff lowflag hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowsw vint lowflag restart vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestart restart nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail reference steering
 * thirteen fingers of 15.4 um beside the 11 um diode, so the steered share
 * stops near 0.95 however hard vint pulls. the limit is geometric, so the floor
 * is a fixed share of the ceiling at every corner. the steering device's drop
 * at the floor still shortens the share a little
-xgatea gatea gatea vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteera branch gatea vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* sixteen times the diode; short fingers keep gatea near 0.2 pf, so it follows the master
+* within tens of ns even at the stop, and twelve of them reach the floor at ss and -40 c
+xgatea gatea gatea vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsteera branch gatea vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=12 ad=13.92 as=15.08 pd=111.48 ps=120.76
 * steering off at once while hold clears vint; the diode alone let the steered share
 * linger for about 200 ns after aac fell, and the swing dipped to 0.59 vpp at ss_hot
 xgaoff gatea hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharea iref iref branch vss sky130_fd_pr__nfet_01v8 w=200.2 l=0.5 nf=13 ad=31.262 as=31.262 pd=219.66 ps=219.66
 
 * vbn replica steering, vbn to vbs, so the replica resistor keeps its current
-xgateb gateb gateb vbs vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteerb branchrep gateb vbs vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22
+xgateb gateb gateb vbs vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.25 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xsteerb branchrep gateb vbs vss sky130_fd_pr__nfet_01v8 w=105.6 l=0.25 nf=12 ad=15.312 as=16.588 pd=122.6 ps=132.8
 xgboff gateb hold vbs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshareb vbn vbn branchrep vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.15 nf=13 ad=14.21 as=14.21 pd=102.06 ps=102.06
 

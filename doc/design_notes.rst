@@ -493,9 +493,9 @@ The revision before, with the resistor clamp of the mid pairs and the schematic 
 Amplitude loop
 --------------
 
-vco_amp holds the differential swing near its set point by steering the tail below a ceiling. The tail mirror is 84 fingers against one reference finger, which reads about 75:1 with the tail drain at 0.25 V, so the ceiling is about 1.9 times the open-loop tail of the previous revision without a larger iref. Two followers on 2 x 2 um MIMs from outp and outn share a hold MIM (vpeak), and a two-finger replica at the same gate bias with no swing gives vfloor. The set point vset is a tap on a resistor string that spans the replica's gate-source voltage, from vgb down to vfloor, and is filtered by a MIM. A degenerated lvt-input transconductor compares vpeak with vset and charges a 9.8 pF MIM (vint). vint drives a master current through an lvt nfet with a one-unit limiter, and mirrors of it steer iref away from the reference diode through 13 fingers beside it, and the vbn replica's current from vbn to vbs through 13 lvt fingers beside the replica, so the replica's resistor keeps its whole current and the tail drain stays near 0.25 V. The deepest steering is set by the fingers' geometry, so the floor is about 0.08 to 0.10 of the ceiling at every corner. Every current inside vco_amp is a unit of iref/66, built from one-eleventh copies of every device that draws on iref, so the units do not move with the steering.
+vco_amp holds the differential swing near its set point by steering the tail below a ceiling. The tail mirror is 84 fingers against one reference finger, which reads about 75:1 with the tail drain at 0.25 V, so the ceiling is about 1.9 times the open-loop tail of the previous revision without a larger iref. Two followers on 2 x 2 um MIMs from outp and outn share a hold MIM (vpeak), and a two-finger replica at the same gate bias with no swing gives vfloor. The set point vset is a tap on a resistor string that spans the replica's gate-source voltage, from vgb down to vfloor, and is filtered by a MIM. A lvt-input transconductor of about 24 uS (a 40 um res_high_po between its two one-unit tails) compares vpeak with vset and charges a 9.8 pF MIM (vint). vint drives a master current through an lvt nfet with a 10 um res_high_po in its source and a twelve-unit limiter below it. Two pmos copies of the master current feed diodes that drive steering fingers sixteen times their size: iref is steered away from the reference diode through 13 fingers beside it, and the vbn replica's current from vbn to vbs through 13 lvt fingers beside the replica, so the replica's resistor keeps its whole current and the tail drain stays near 0.25 V. The source resistor makes the tail fall by about 25 mA per volt of vint over most of its range, and the short steering fingers (L 0.25 um) keep each steering gate near 0.2 pF, so the actuator follows vint within tens of ns. The deepest steering is set by the fingers' geometry. Every current inside vco_amp is a unit of iref/66, built from one-eleventh copies of every device that draws on iref, so the units do not move with the steering.
 
-Two paths act faster than the integrator. A dead-zone skip charges vint while the master current is idle, so the loop reaches the master's threshold quickly after en. An overload clamp steers iref directly when vpeak passes a second tap of the set-point string, because at the fast corners the ceiling would swing the tank past 1.98 V long before the integrator moves. With aac low, hold clears vint, a switched finger beside each diode takes a fixed share of about 0.46, and the clamp is switched off. With en low, vint is held at the ceiling and iref is pulled off.
+Three paths act faster than the integrator. A lower stop holds vint at the steering edge: a follower from an eight-unit source (off with aac low) whose gate sits on a replica stack, an lvt diode at the master's density where the steering takes about 2% of iref under a diode four times the follower's width. A window on the set-point string drives the integrator hard outside it: while vpeak is above vhigh (10 um above vset, about 20 mV of detector error) a comparator switches two units into vint, and while vpeak stays below vlow (23 um above vfloor, about 0.9 Vpp of swing) for about 100 ns a second comparator pulls vint down with four units, so a stopped core returns to the stop and restarts near its ceiling. An overload clamp steers iref directly when vpeak passes a third tap, because at the fast corners the ceiling would swing the tank past 1.98 V long before the integrator moves. With aac low, hold clears vint and the low comparator's flag, a switched finger beside each diode takes a fixed share of about 0.46, and the clamp and the stop's source are switched off. With en low, vint is held at the ceiling and iref is pulled off.
 
 The loop was sized in scratch decks on the schematic, with vint held at fixed values and the settled point taken where vpeak - vset crosses zero (vtune 0.9 V). These decks are not part of the project.
 
@@ -547,11 +547,32 @@ The loop was sized in scratch decks on the schematic, with vint held at fixed va
    * - Restart from the floor at ss_hot in band 0 takes about 10 us (extrapolated).
      - With no swing the transconductor sinks only about 0.5 uA into the integrator.
      - Not fixed. A faster integrator (degeneration halved, smaller MIM) and a wind-up stop on vint were tried on copies of the cell. The faster integrator let the start-up dip to 0.78 to 0.94 Vpp, because the clamp hides the approach and vint overshoots. The wind-up stop did not hold vint, because the master current approaches its limit too slowly for a 0.9-unit threshold. A slew boost on a large negative error is the next attempt.
+   * - After en with aac high the loop stopped the core for 1.4 to more than 3 us. The startup bench's 3 us free run read a smallest swing after the first rise of 0.000 Vpp at tt and ss_hot, 0.024 Vpp at ss_cold, 0.347 Vpp at ff_hot and 0.740 Vpp at tt in band 7 (1.039 Vpp at ff_cold), and openloop with aac held high for 3 us read 0 (signoff sim at each corner, extracted core of revision a872736).
+     - The skip's flag was slewed by its 20 nA sink, so the skip came in late and stayed on until vint was about 0.07 V past its settled voltage, where the master had only begun to wake. The steering gates (0.7 pF each) followed the master's tens of nA with hundreds of ns of lag, the steered tail fell below the oscillation threshold, and the transconductor brought vint back at 29 mV/us.
+     - The skip is replaced by the lower stop, the window drives the integrator outside it and restarts a stopped core, the master has a source resistor and drives steering fingers of L 0.25 um at sixteen times their diodes, and the transconductor is about five times faster (the loop's description above).
+   * - A first cut of the stop and the window on the earlier actuator undershot to 0.85 to 1.0 Vpp at ss_cold once the high side released (scratch free runs of the extracted core with the change patched in).
+     - Near the steering edge the master carried tens of nA, so the steering gates still lagged vint by 100 to 300 ns and vint ran about 15 mV past its balance.
+     - The short steering fingers and the source resistor. The same runs then stayed at or above 1.47 Vpp after the first rise.
+   * - With the 400 um degeneration, the loop inside the window took 3 to 10 us to settle (time constants of 1.6 to 6 us in the same scratch runs).
+     - About 4.4 uS into 9.8 pF, against an actuator about half as steep as before.
+     - 40 um of degeneration, about 24 uS. The time constant in the same runs is now near 1 us.
+   * - A six-unit limiter on the master held ff_cold band 0 at 2.17 Vpp, above 2.0 Vpp (scratch free run).
+     - Near the floor the steering fingers leave saturation and steer only 5 to 8 times their diode's current, so the master needs more than six units there.
+     - Twelve units. The limiter still bounds the master's copies when vint is far above the floor.
+   * - With the window and the faster transconductor, band 0 at tt regulated at 1.747 Vpp, about 5% above the earlier loop's 1.66 Vpp (settle bench).
+     - Not traced.
+     - vset moved from 58 to 55 um above vfloor on the unchanged string, which gave 1.679 Vpp there (settle bench, extracted core).
+   * - At ss, 1.62 V, -40 C with res and cap low, band 7 held 2.26 Vpp with vint at 1.17 V, and band 0 regulated at 2.02 Vpp (settle bench of the crossings). A DC sweep there put the floor at 26% of the ceiling.
+     - The 2 um pmos diode and copies of the master needed about 1.47 V of gate drive near the floor, which left the master in triode, and six steering fingers of L 0.25 um at about 0.79 V of gate kept branch at 49 mV, so the share beside the reference diode never took its full part.
+     - 6 um copies and twelve steering fingers against a 6 um diode (the same sixteen to one), which bring the floor there to 20% (the same DC sweep with the change patched in), and vset 53 um above vfloor.
+   * - Every regulated bench started with the low comparator's flag high, so its sink pulled vint down by up to 10 uA while the swing built (held runs of the settle bench, scratch).
+     - At the bare operating point there is no swing, so the flag sits high.
+     - An 8 um MIM on the flag delays the pull by about 100 ns, longer than a swing takes to build, hold clears the flag, and the regulated benches start the flag low by .ic, as they start vint.
 
 Regulated benches
 -----------------
 
-Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the current that holds it, narrows the bracket by four halvings, holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 450 ns and extrapolates the settled voltage from three means of that run (150 ns apart; the first table ran free for 1.5 us, while the clamp still crept). An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
+Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the current that holds it, narrows the bracket by four halvings, holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 2.4 us at a 16 ps step and extrapolates the settled voltage from three means of that run, at 1.2, 1.8 and 2.4 us. An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
 
 .. list-table::
    :header-rows: 1
@@ -592,6 +613,15 @@ Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noi
    * - A case that failed stopped the loopstep post script before the restart case was printed.
      - The first error ended the script.
      - Every case prints first, and the script fails at the end.
+   * - The settle bench's 450 ns free run no longer converged (tt band 0: means of 0.6386, 0.6389 and 0.6393 V).
+     - The loop now moves with a time constant near 1 us.
+     - A 2.4 us free run at a 16 ps step, with its means at 1.2, 1.8 and 2.4 us. tt band 0 then reads 0.6296, 0.6300 and 0.6301 V.
+   * - A 3 us free run from en took about 120000 time points per us at a 16 ps step (baseline deck at tt, scratch).
+     - ngspice stops at every sample of the trrandom tank noise, which came every 50 ps (10 ps in the startup deck).
+     - The free runs sample the noise every 200 ps and are held to the 16 ps step, about 66000 points per us. t90 at tt read 75.4 ns in the startup bench (extracted core of revision a872736) against 76.2 ns with 10 ps samples and a 4 ps step.
+   * - The bias bench with its mismatch and crossing runs took about 44 core-minutes of CI, 66 s a run at tt.
+     - Each run simulated the oscillating core for 600 ns at a 20 ps step, which the bias's start-up does not need.
+     - The tank gets the inductor's two metal halves without their inductance, and the step is 100 ps: 9 s a run. t_start_ns at tt reads 62.07 ns against 63.51 ns with the oscillating core (the same deck at 20 ps without the inductance also reads 62.07 ns).
    * - The band change in loopstep never settled within its record.
      - The loop's crossover is 44 to 85 kHz (schematic), so the envelope needs about 10 us after a band change.
      - The CI deck keeps the supply step, and loopstep_long (``make loopstep-long``) records the band change and the restart for 12 to 14 us.
@@ -663,7 +693,7 @@ Before this revision the tail bench failed to run: signoff renames the inner net
 Real-number model with the loop
 -------------------------------
 
-With aac high the model's integrator moves at the slope that the detector's block run gives for the present amplitude, and the tail current at that integrator voltage scales the pairs' fundamental current. The tail current comes from a DC sweep of the core with vint held from outside, the open-loop current from the same deck with aac low. The frequency follows the regulated amplitude through the core's tables, and a tail away from the fit point adds the pairs' capacitance per ampere, taken from a staircase started at band 7's settled integrator voltage. With aac low the tail is the open-loop current and the integrator is idle. The model's own bench checks that the loop settles to the set point, that aac low gives the open-loop amplitude, that four times the integrator rate settles at least twice as fast, and the tail's capacitance.
+With aac high the model's integrator moves at the slope that the detector's block run gives for the present amplitude, and the tail current at that integrator voltage scales the pairs' fundamental current. The tail current comes from a DC sweep of the core with vint held from outside, the open-loop current from the same deck with aac low. The frequency follows the regulated amplitude through the core's tables, and a tail away from the fit point adds the pairs' capacitance per ampere, taken from a staircase started at band 7's settled integrator voltage. With aac low the tail is the open-loop current and the integrator is cleared, as hold clears vint. With aac high the integrator never falls below VINT_STOP, the voltage of the stop's lvt replica diode from the same DC deck, so the model's loop starts at the steering edge as the circuit's does; the window's currents are part of the detector run's slopes. The model's own bench checks that the integrator sits at the stop while the swing grows, that the loop settles to the set point, that aac low gives the open-loop amplitude, that four times the integrator rate settles at least twice as fast, and the tail's capacitance.
 
 .. list-table::
    :header-rows: 1

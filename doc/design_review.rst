@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). R4 to R7 are cases measured on the first landed schematic at crossings of the specification's ranges and with inputs at and beyond their limits. R8 to R11 come from a fault hunt on the changed plan (the repairs R4 to R7 as first built), done by a reviewer with no part in it, who read the specification, the plan and the change and ran DC operating points, DC sweeps of vtune and single bench runs. Rows 18 to 20 are measured runs of the drawn core before the amplitude loop, and rows 21 to 26 come from a reviewer with no part in the plan who read the specification, the plan's sections on the amplitude loop and the tuning path, the circuits and their results, and worked each case by hand. R12 to R17 come from a fault hunt on the amplitude loop as first built (cells of that revision, before the second pass on its set point), by a reviewer with no part in it, who read the specification, the plan, the frozen device table and the cells, and ran DC operating points, DC mismatch runs, an .ac of the actuator and short transients. Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the plan's figures and the PDK's model cards and ran no simulation. A second reading of the plan added three cases (R1 to R3). R4 to R7 are cases measured on the first landed schematic at crossings of the specification's ranges and with inputs at and beyond their limits. R8 to R11 come from a fault hunt on the changed plan (the repairs R4 to R7 as first built), done by a reviewer with no part in it, who read the specification, the plan and the change and ran DC operating points, DC sweeps of vtune and single bench runs. Rows 18 to 20 are measured runs of the drawn core before the amplitude loop, and rows 21 to 26 come from a reviewer with no part in the plan who read the specification, the plan's sections on the amplitude loop and the tuning path, the circuits and their results, and worked each case by hand. R12 to R17 come from a fault hunt on the amplitude loop as first built (cells of that revision, before the second pass on its set point), by a reviewer with no part in it, who read the specification, the plan, the frozen device table and the cells, and ran DC operating points, DC mismatch runs, an .ac of the actuator and short transients. R18 is the fault that the start-up bench's free run found in that loop. R19 to R25 come from a fault hunt on the changed plan for the loop's start and recovery (the stop, the window, the degenerated master and the faster transconductor, as first patched into a copy of the extracted core), by a reviewer with no part in it, who read the specification, the plan, the cells and the change with its scratch runs, and ran DC sweeps and transients on that copy. Each row below gives the case that failed, the fix taken into the design, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists or passes.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - The start-up bench takes its final amplitude from a second, settled run, and the loopstep bench records the loop's settling.
      - startup, loopstep
+   * - R18
+     - After enable the loop stopped the core for microseconds at four corners.
+     - serious
+     - A lower stop replaces the dead-zone skip; a window drives the integrator hard outside it and restarts a stopped core.
+     - startup_swing, openloop_toggle
+   * - R19
+     - A band change from 111 to 000 at ss_hot, vtune 0.9 V, stops the core: below 0.02 Vpp from 60 to 180 ns after the change, until the low side of the window restarts it (first cut).
+     - serious
+     - Not fixed. On the final cells the same change 1.2 us after en (vint at 0.533 V, still settling) leaves the swing below 0.8 Vpp for about 120 ns and below 0.02 Vpp for about 60 ns, and the core restarts before the low side acts (scratch run of the extracted core). Acting on the band pins' edge is the fix.
+     - listed in signoff/pending (vco_loopstep_band_change)
+   * - R20
+     - vco_amp draws well over the plan's 50 uA near the floor: 73 to 82 uA at ff_cold, and 110 to 134 uA at the fast corners with vint at 1.6 V, because the master current had no limit and is copied three times.
+     - serious
+     - A twelve-unit limiter below the master's source resistor. A six-unit one kept ff_cold from regulating below 2.0 Vpp.
+     - listed in signoff/pending (vco_amp_current)
+   * - R21
+     - From vint at the supply, the restart at ss_hot in band 0 reaches 90% of the settled envelope only near 2 us, at the edge of the loopstep_restart case.
+     - serious
+     - The stop's source at eight units and the limiter; the restart is measured by the row.
+     - loopstep (loopstep_restart)
+   * - R22
+     - The start-up overshoot still puts more than 1.98 V on the tank at ff_cold (2.098 V in band 7), before vint can act.
+     - serious
+     - Not fixed here; the overload path is unchanged.
+     - startup_stress, listed in signoff/pending
+   * - R23
+     - With no swing, the low side's four units and the transconductor's sink overcome the stop's four-unit source, so vint settles 0.23 to 0.39 V below the stop.
+     - minor
+     - The stop's source is eight units.
+     - startup (the free run's start)
+   * - R24
+     - The high side switches on well above vhigh, because its flag rises slowly through the switch's threshold.
+     - minor
+     - The comparator's tail and load doubled. The linear loop settles what is left.
+     - startup_swing
+   * - R25
+     - The faster transconductor passes more of the detector's and set point's noise at 1 MHz, about 10 dB by the loop gain.
+     - minor
+     - Kept, because the loop must settle within microseconds; the noise bench computes the loop's part.
+     - noise (pn_loop_dbc), listed in signoff/pending (vco_loop_noise)

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 set amp_ports {iref vbn vbs en aac}
-set amp_probes {vint vpeak vfloor vset vgb gatep gaten}
+set amp_probes {vint vpeak vfloor vset vgb gatep gaten lowflag}
 
 # metal2 riser from a metal3 point to its track
 proc lift {x y net} {
@@ -122,6 +122,8 @@ proc coupling {y w axis} {
 }
 
 # a bus for every net that leaves its channel
+# Supplies and ports run the block's height. Other buses share a column where their spans
+# do not overlap, which keeps the block's left edge clear of the core's pin joins.
 proc amp_columns {} {
     global column tracks amp_ports
     set count {}
@@ -130,9 +132,26 @@ proc amp_columns {} {
     foreach net [concat {vss vdd} $amp_ports] {
         if {$net in $tracks} {dict set column $net [dict size $column]}
     }
+    set fixed [dict size $column]
+    set spans {}
     dict for {net n} $count {
-        if {$n > 1 && ![dict exists $column $net]} {dict set column $net [dict size $column]}
+        if {$n > 1 && ![dict exists $column $net]} {lappend spans [concat $net [track_span $net]]}
     }
+    set tops {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set index 0
+        while {$index < [llength $tops] && [lindex $tops $index] > $low - 1.0} {incr index}
+        dict set column $net [expr {$fixed + $index}]
+        if {$index < [llength $tops]} {lset tops $index $high} else {lappend tops $high}
+    }
+}
+
+# leftmost bus column
+proc amp_left {} {
+    global column
+    set index [tcl::mathfunc::max {*}[lmap {net n} $column {expr {[string is integer $n] ? $n : 0}}]]
+    return [expr {-3.0 - 1.2 * $index}]
 }
 
 # lowest and highest track of a net
@@ -201,11 +220,11 @@ proc draw_amp {} {
     load vco_amp
     start_rows
 
-    # integrator, set-point filter and detector holds
+    # integrator, set-point filter, detector holds and the restart delay
     # The generator stops at 30 um a side, so the integrator is nine units and the filter two.
     set y 7.8
     foreach {first last line} {
-        1 5 {xholdpk 16 16 vpeak vss xholdfl 16 16 vfloor vss}
+        1 5 {xholdpk 16 16 vpeak vss xholdfl 16 16 vfloor vss xlowdelay 8 8 lowflag vss}
         6 9 {xcset1 22.63 22.63 vset vfloor xcset2 22.63 22.63 vset vfloor}
     } {
         set units {}
@@ -216,7 +235,7 @@ proc draw_amp {} {
         set y [mim_row $y [concat $units $line] $nets]
     }
 
-    # pmos region in one well: bias mirror, input and clamp pairs interdigitated, steering mirror, mode logic
+    # pmos region in one well: bias mirror, input, clamp and window pairs interdigitated, steering mirror, mode logic
     set well_bottom [expr {$y + 0.4}]
     set y [expr {$well_bottom + 0.6}]
     set tap {nsubdiff nsubdiffcont}
@@ -229,18 +248,26 @@ proc draw_amp {} {
         nbias_source {pfet_01v8 2 1 {pbias nbias vdd}}
         tail_set {pfet_01v8 2 1 {pbias otaset vdd}}
         kick_source {pfet_01v8 2 1 {pbias presrc vdd}}
+        high_tail {pfet_01v8 2 1 {pbias hightail vdd}}
+        low_tail {pfet_01v8 2 1 {pbias lowtail vdd}}
+        stop_source {pfet_01v8 1 1 {pbias stoptop vdd}}
         input_dummy {pfet_01v8_lvt 1 2 vdd}
         input_peak {pfet_01v8_lvt 1 2 {vpeak otamir otapeak}}
         input_set {pfet_01v8_lvt 1 2 {vset vint otaset}}
         clamp_peak {pfet_01v8_lvt 1 0.5 {vpeak vss cltail}}
         clamp_set {pfet_01v8_lvt 1 0.5 {vclamp clampd cltail}}
-        steer_dummy {pfet_01v8 1 1 vdd}
-        copy_tail {pfet_01v8 1 1 {master gatea vdd}}
-        master {pfet_01v8 1 1 {master master vdd}}
-        copy_replica {pfet_01v8 1 1 {master gateb vdd}}
-        copy_idle {pfet_01v8 1 1 {master idle vdd}}
+        window_dummy {pfet_01v8_lvt 2 1 vdd}
+        high_peak {pfet_01v8_lvt 2 1 {vpeak vss hightail}}
+        high_ref {pfet_01v8_lvt 2 1 {vhigh highflag hightail}}
+        low_peak {pfet_01v8_lvt 2 1 {vpeak lowflag lowtail}}
+        low_ref {pfet_01v8_lvt 2 1 {vlow vss lowtail}}
+        steer_dummy {pfet_01v8 2 1 vdd}
+        copy_tail {pfet_01v8 2 1 {master gatea vdd}}
+        master {pfet_01v8 2 1 {master master vdd}}
+        copy_replica {pfet_01v8 2 1 {master gateb vdd}}
+        boost_diode {pfet_01v8 2 1 {boostd boostd vdd}}
+        boost {pfet_01v8 2 1 {boostd vint vdd}}
         kick_switch {pfet_01v8 1 0.15 {aacb preon presrc}}
-        kick {pfet_01v8 1 0.5 {idle vint preon}}
         aac_inverter {pfet_01v8 0.84 0.15 {aac aacb vdd}}
         hold_aac {pfet_01v8 0.84 0.15 {aac hold vdd}}
         hold_en {pfet_01v8 0.84 0.15 {en hold vdd}}
@@ -249,47 +276,50 @@ proc draw_amp {} {
     }
     set units {
         mirror_dummy 1 clamp_tail 1 gate_bias 1 tail_peak 1 bias_diode 3 nbias_source 1
-        bias_diode 3 tail_set 1 gate_bias 1 mirror_dummy 1 kick_source 4 mirror_dummy 1
+        bias_diode 3 tail_set 1 gate_bias 1 mirror_dummy 1 kick_source 8 high_tail 2 low_tail 1
+        stop_source 1 mirror_dummy 1
         input_dummy 1 input_peak 1 input_set 2 input_peak 1 input_dummy 1
         clamp_peak 1 clamp_set 2 clamp_peak 1 input_dummy 1
-        steer_dummy 1 copy_tail 1 master 1 copy_replica 1 copy_idle 1 steer_dummy 1
-        kick_switch 1 kick 1 aac_inverter 1 hold_aac 1 hold_en 1 enable_inverter 1 pbias_off 1
+        window_dummy 1 high_peak 1 high_ref 2 high_peak 1 window_dummy 1
+        low_peak 1 low_ref 2 low_peak 1 window_dummy 1
+        steer_dummy 1 copy_tail 1 master 1 copy_replica 1 copy_tail 1 master 1 copy_replica 1
+        copy_tail 1 master 1 copy_replica 1 boost_diode 1 boost 1 steer_dummy 1
+        kick_switch 1 aac_inverter 1 hold_aac 1 hold_en 1 enable_inverter 1 pbias_off 1
     }
     set y [device_row xp $y $units $kinds {
-        pbias cltail vgb vclamp otapeak otaset presrc nbias vpeak otamir vset vint vss clampd
-        master gatea gateb idle preon aac aacb en enb hold vdd
+        pbias cltail vgb vclamp otapeak otaset presrc hightail lowtail stoptop nbias vpeak otamir
+        vset vint vss clampd vhigh highflag vlow lowflag master gatea gateb boostd preon aac aacb
+        en enb hold vdd
     }]
     set y [expr {$y + 0.6}]
     ring n -1.5 $well_bottom $width $y
     rect nwell -1.9 [expr {$well_bottom - 0.4}] [expr {$width + 0.4}] [expr {$y + 0.4}]
     tie vdd -1.2 $well_bottom $y
 
-    # gate bias, set point and transconductor degeneration
+    # gate bias, set point and window taps, transconductor and master degeneration
     # The long resistors are drawn as segments in series, because they would not fit the row whole.
     set ring_bottom [expr {$y + 2.0}]
     set tap {psubdiff psubdiffcont}
     set y [resistor_lines [expr {$ring_bottom + 1.0}] {
-        {xrota1 133.34 otapeak otamid1}
-        {xrota2 133.34 otamid1 otamid2}
-        {xrota3 133.32 otamid2 otaset}
         {xrgate1 140 vgr vgrmid}
         {xrgate2 140 vgrmid vss}
         {xrtop1 90.8 vgb vtopmid}
         {xrtop2 90.8 vtopmid vclamp}
-        {xrclamp1 73.5 vclamp vclampmid}
-        {xrclamp2 73.5 vclampmid vset}
-        {xrset 58 vset vfloor}
-    } {otapeak otamid1 otamid2 otaset vgr vgrmid vss vgb vtopmid vclamp vclampmid vset vfloor}]
+        {xrclamp1 71 vclamp vclampmid}
+        {xrclamp2 71 vclampmid vhigh}
+        {xrhigh 10 vhigh vset xrlow 30 vset vlow xrfloor 23 vlow vfloor}
+        {xrota 40 otapeak otaset xrmaster 10 degen limit}
+    } {otapeak otaset vgr vgrmid vss vgb vtopmid vclamp vclampmid vhigh vset vlow vfloor degen limit}]
 
     # tail and replica steering with their diodes inside, shares of the reference diode, clamp output
     # The reference copy is two fingers of 9.1 um. One 18.2 um finger made the row so tall that
     # the middle of the 10 um fingers fell out of the 15 um tap reach (LU.2).
     set kinds {
         steer_dummy {nfet_01v8 10 0.5 vss}
-        steer_tail {nfet_01v8 10 0.5 {gatea branch vss}}
-        diode_tail {nfet_01v8 1 1 {gatea gatea vss}}
-        steer_replica {nfet_01v8 11 0.5 {gateb branchrep vbs}}
-        diode_replica {nfet_01v8 1 1 {gateb gateb vbs}}
+        steer_tail {nfet_01v8 8 0.25 {gatea branch vss}}
+        diode_tail {nfet_01v8 6 0.25 {gatea gatea vss}}
+        steer_replica {nfet_01v8 8.8 0.25 {gateb branchrep vbs}}
+        diode_replica {nfet_01v8 6.6 0.25 {gateb gateb vbs}}
         share {nfet_01v8 15.4 0.5 {iref iref branch}}
         open_loop {nfet_01v8 13 0.5 {iref halfmid vss}}
         copy_share {nfet_01v8 9.1 0.5 {iref pbias branch}}
@@ -299,20 +329,24 @@ proc draw_amp {} {
         replica_off {nfet_01v8 1 0.15 {hold gateb vbs}}
     }
     set units {
-        steer_dummy 1 steer_tail 8 diode_tail 1 steer_tail 8 steer_dummy 1
-        steer_replica 8 diode_replica 1 steer_replica 8 steer_dummy 1
+        steer_dummy 1 steer_tail 6 diode_tail 1 steer_tail 6 steer_dummy 1
+        steer_replica 6 diode_replica 1 steer_replica 6 steer_dummy 1
         share 6 open_loop 1 share 7 copy_share 2 steer_dummy 1
         open_switch 1 steer_dummy 1 clamp_out 8 steer_dummy 1 tail_off 1 replica_off 1 steer_dummy 1
     }
     set y [device_row xna $y $units $kinds {gatea branch gateb branchrep vbs iref halfmid pbias aacb clampd hold vss}]
 
-    # replica shares, nbias mirror with the two sinks in one centroid, loads, master and mode logic
+    # replica shares, nbias mirror with the two sinks in one centroid, loads, master, stop and mode logic
     set kinds {
         replica_dummy {nfet_01v8_lvt 5 0.15 vss}
         share_replica {nfet_01v8_lvt 7 0.15 {vbn vbn branchrep}}
         open_replica {nfet_01v8_lvt 6 0.15 {vbn halfrep vbs}}
         replica_switch {nfet_01v8 10 0.15 {aacb vbn halfrep}}
         sink_dummy {nfet_01v8 1 0.5 vss}
+        high_load {nfet_01v8 1 0.5 {nbias highflag vss}}
+        low_load {nfet_01v8 1 0.5 {nbias lowflag vss}}
+        boost_sink {nfet_01v8 1 0.5 {nbias boostsink vss}}
+        restart {nfet_01v8 1 0.5 {nbias restart vss}}
         limit {nfet_01v8 1 0.5 {nbias limit vss}}
         sink_floor {nfet_01v8 1 0.5 {nbias vfloor vss}}
         sink_peak {nfet_01v8 1 0.5 {nbias vpeak vss}}
@@ -326,24 +360,31 @@ proc draw_amp {} {
         load_out {nfet_01v8 1 2 {otamir vint vss}}
         clamp_diode {nfet_01v8 1 0.5 {clampd clampd vss}}
         clamp_off {nfet_01v8 0.42 0.15 {aacb clampd vss}}
-        master {nfet_01v8_lvt 1 4 {vint master limit}}
+        master {nfet_01v8_lvt 4 1 {vint master degen}}
+        wake {nfet_01v8_lvt 6.5 1 {stopmid stopmid vss}}
+        stop_replica {nfet_01v8 4 0.5 {stoptop stoptop stopmid}}
+        stop {nfet_01v8 2 0.5 {stoptop preon vint}}
+        high_switch {nfet_01v8 1 0.15 {highflag boostd boostsink}}
+        low_off {nfet_01v8 1 0.15 {hold lowflag vss}}
+        low_switch {nfet_01v8 1 0.15 {lowflag vint restart}}
         clear {nfet_01v8 1 0.15 {hold vint vss}}
         aac_inverter {nfet_01v8 0.42 0.15 {aac aacb vss}}
         hold_aac {nfet_01v8 0.84 0.15 {aac hold holdmid}}
         hold_en {nfet_01v8 0.84 0.15 {en holdmid vss}}
-        idle {nfet_01v8 0.42 8 {nbias idle vss}}
         enable_inverter {nfet_01v8 0.42 0.15 {en enb vss}}
         iref_off {nfet_01v8 0.42 0.15 {enb iref vss}}
     }
     set units {
         replica_dummy 1 share_replica 6 open_replica 1 share_replica 7 replica_dummy 1 replica_switch 1
-        sink_dummy 1 limit 1 sink_floor 2 sink_peak 1 sink_floor 1 sink_peak 1 sink_floor 2 limit 1 nbias_diode 2 sink_dummy 1
+        sink_dummy 1 high_load 2 sink_floor 2 sink_peak 1 sink_floor 1 sink_peak 1 sink_floor 2 low_load 1 nbias_diode 2
+        boost_sink 4 restart 8 limit 24 sink_dummy 1
         copy_diode 1 copy_clamp 1 copy_switch 1 copy_half 1 load_dummy 1 load_diode 1 load_out 1 load_dummy 1
-        clamp_diode 1 clamp_off 1 master 1 clear 1 aac_inverter 1 hold_aac 1 hold_en 1 idle 1 enable_inverter 1 iref_off 1
+        clamp_diode 1 clamp_off 1 master 1 wake 4 stop_replica 2 stop 1 high_switch 1 low_switch 1 low_off 1
+        clear 1 aac_inverter 1 hold_aac 1 hold_en 1 enable_inverter 1 iref_off 1
     }
     set y [device_row xnb $y $units $kinds {
-        vbn branchrep halfrep vbs aacb nbias limit vfloor vpeak iref pbias copyhalf otamir vint
-        clampd master hold aac holdmid en enb idle vss
+        vbn branchrep halfrep vbs aacb nbias highflag lowflag boostsink restart limit vfloor vpeak iref pbias
+        copyhalf otamir vint clampd master degen stopmid stoptop preon boostd hold aac holdmid en enb vss
     }]
 
     # followers, replica and gate diode in one common centroid under the coupling mims,
@@ -381,7 +422,7 @@ proc draw_amp {} {
     # bus at the block's edge, because a bus's wiring would divide down their coupling MIMs.
     set gates [list gatep [expr {$amp_axis - 3.3}] gaterep $amp_axis gaten [expr {$amp_axis + 3.3}]]
     foreach {net x} $gates {dict unset column $net}
-    set left [expr {[bus_x [lindex [dict keys $column] end]] - 1.3}]
+    set left [expr {[amp_left] - 1.3}]
     foreach {net x} $gates {
         dict set column $net local
         dict set ::strap $net $x

@@ -215,11 +215,15 @@ module vco #(
           swing = A_NOISE;
         swing = swing + growth_rate(vtune, band, swing, vdd, drive_scale(aac, integrator)) * swing * UPDATE;
 
-        // the integrator walks the tail down from its ceiling until the detector balances
-        if (aac)
-          integrator = integrator + integrator_rate(swing) * UPDATE;
-        if (integrator < 0.0)
+        // cleared while aac is low; with aac high the stop holds the integrator at the steering
+        // edge, and it walks the tail down from there until the detector balances
+        if (!aac)
           integrator = 0.0;
+        else begin
+          integrator = integrator + integrator_rate(swing) * UPDATE;
+          if (integrator < VINT_STOP)
+            integrator = VINT_STOP;
+        end
         if (integrator > VINT_TOP)
           integrator = VINT_TOP;
       end

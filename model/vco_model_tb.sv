@@ -125,6 +125,8 @@ module vco_model_tb;
     vtune = 0.4;
     vdd = 1.8;
     en = 1'b1;
+    #(25000);
+    check("integrator held at the stop while the swing grows", control_slow, vco_fit::VINT_STOP, 0.0);
     settle_slow = 0.0;
     settle_quick = 0.0;
     for (int step = 1; step <= 240; step++) begin

@@ -14,7 +14,7 @@ namespace eval bench {
     variable tune_points {0.4 0.65 0.9 1.15 1.4}
     variable band_points {0.4 1.4}
     variable tail_coarse {0 0.2 0.3}
-    variable tail_fine {0.32 0.86 0.02}
+    variable tail_fine {0.32 0.98 0.02}
     variable corners {tt 0 ss_cold 1 ss_hot 2 ff_cold 3 ff_hot 4}
 }
 
@@ -93,6 +93,7 @@ proc bench::core_deck {runs corner_index levels step_ns} {
     set stop [expr {$k * $step_ns}]n
     append text [head "model block: core under a sinusoidal drive"] {.param vt=0.9 b0=0 b1=0 b2=0 extra=0 vint0=0
 .ic v(xcore.xamp.vint)={vint0}
+.ic v(xcore.xamp.lowflag)=0
 xcore outp outn vtune band0 band1 band2 en aac iref vbn vbs istr vdd 0 vco_core
 xbias en iref vbn vbs istr vdd 0 vco_bias
 vsup vdd 0 {vdd + extra}
@@ -201,7 +202,8 @@ set num_threads=1
             "echo \"$level \$&icore\" >> tail.txt\n"
     }
     append text "alterparam hold = 0\n" "alterparam regulate = 0\n" "reset\n" "op\n" "let icore = -vcore#branch\n" \
-        "echo \"open \$&icore\" > open.txt\n" ".endc\n.end\n"
+        "let stop = v(xcore.xamp.stopmid)\n" "echo \"open \$&icore\" > open.txt\n" "echo \"stop \$&stop\" >> open.txt\n" \
+        ".endc\n.end\n"
     return $text
 }
 
@@ -304,8 +306,9 @@ proc bench::run {folder corner vdd temperature} {
     # tail against the integrator
     spice $folder tail [tail_deck $vdd]
     set tail [fit::read_tail [file join $folder tail.txt]]
-    set open [fit::read_values [file join $folder open.txt] {open}]
+    set open [fit::read_values [file join $folder open.txt] {open stop}]
     set i_open [dict get $open open]
+    set vint_stop [dict get $open stop]
 
     # tables per ampere of tail, from the run started at band 7's integrator voltage
     lassign [measure::read_columns [file join $folder loop_current.dat] 1] - start_current
@@ -326,7 +329,7 @@ proc bench::run {folder corner vdd temperature} {
     set c_mid [expr {[lindex $reference 3 2] + $c_inductor}]
     set scalars [list VDD_FIT $vdd L_DIFF $inductance R_SERIES $resistance C_INDUCTOR $c_inductor \
         G_SUBSTRATE $g_substrate OMEGA_FIT $omega_fit V_COMMON $common T_BIAS $t_bias \
-        A_NOISE [fit::noise_amplitude $temperature $c_mid] VINT_FIT $vint_fit VINT_TOP [lindex $tail end 0] \
+        A_NOISE [fit::noise_amplitude $temperature $c_mid] VINT_FIT $vint_fit VINT_STOP $vint_stop VINT_TOP [lindex $tail end 0] \
         I_TAIL_OPEN $i_open]
     set channel [open [file join $folder vco_fit.sv] w]
     puts -nonewline $channel [fit::package $corner $scalars $tunes $levels $core $bits $supply $tail $loop_levels $rates $current]

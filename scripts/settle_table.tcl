@@ -75,8 +75,8 @@ proc settle::table {folders} {
         "* corner index: [join [lmap name $corners {format "%d %s" [lsearch $corners $name] $name}] {, }]" \
         "* each band is bracketed by held runs from 0.2 to 1.2 V, where the current that holds the integrator changes sign," \
         "* narrowed by four halvings, then held 10 mV either side of the interpolated voltage" \
-        "* for the slope and a closer start, then left to run free for 450 ns; the settled voltage is extrapolated" \
-        "* from the free run's means at 150, 300 and 450 ns. An 80 ns check run from it gives the dip of the integrator" \
+        "* for the slope and a closer start, then left to run free for 2.4 us; the settled voltage is extrapolated" \
+        "* from the free run's means at 1.2, 1.8 and 2.4 us. An 80 ns check run from it gives the dip of the integrator" \
         "* while the oscillation and the detector start, and a point starts that much higher so that its record" \
         "* (65 to 80 ns) sits at the settled voltage." \
         {*}$notes \

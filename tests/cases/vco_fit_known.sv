@@ -10,6 +10,7 @@ package vco_fit;
   localparam real T_BIAS = 20.0e-9;
   localparam real A_NOISE = 1.0e-4;
   localparam real VINT_FIT = 0.5;
+  localparam real VINT_STOP = 0.1;
   localparam real VINT_TOP = 1.0;
   localparam real I_TAIL_OPEN = 3.6e-3;
   localparam int TUNE_POINTS = 3;

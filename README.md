@@ -99,7 +99,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Each drawn block ha
 | vco_gm | pfet_01v8_lvt pair, AC-coupled nfet_01v8_lvt pair, nfet_01v8 tail of 84 fingers and its one-finger reference |
 | vco_var | mirrored pfet_01v8 varactor pairs, coupling MIMs, bias string, level-shifted low-end feed and a native-follower clamp for the mid pairs |
 | vco_bank | three binary-weighted MIM pairs with nfet_01v8 switches, drivers gated by en, and plate dividers |
-| vco_amp | peak detector on outp and outn with a matched replica, set point on a resistor string, transconductor into a 9.8 pF integrating MIM, steering of iref and of the vbn replica, overload clamp, aac and en logic |
+| vco_amp | peak detector on outp and outn with a matched replica, set point on a resistor string with a window around it, transconductor into a 9.8 pF integrating MIM, a lower stop on the integrator, steering of iref and of the vbn replica, overload clamp, aac and en logic |
 | vco_bias | beta multiplier, start-up, enable, iref, vbn replica (its source vbs brought out) and string current; drawn |
 
 ## Use
@@ -113,7 +113,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 The table of `make sim` has one row for each point of the tune bench, with the band, vtune, frequency in GHz, differential swing in Vpp and the KVCO in MHz/V of the segment from the band's previous point. An unsettled point is printed as such and makes the command fail. The table is printed after a missed row too, and `make sim` then fails with the bench's status. `tclsh scripts/tune_table.tcl FOLDER` prints the same table for any tune or bands run folder.
 
-`make settle-table` runs the settle bench at every corner and writes `benches/integrator_ic.inc`, the settled integrator voltage of each corner and band code from which every regulated point starts. It takes about 3.5 minutes of one core per band code and must be run again after any change to the core, the bias or their layouts. `make loopstep-long` records the loop after a band change and the restart from the floor at tt, ss_hot and ff_cold into build/loopstep, about 30 minutes of one core per corner.
+`make settle-table` runs the settle bench at every corner and writes `benches/integrator_ic.inc`, the settled integrator voltage of each corner and band code from which every regulated point starts. Each band code is its own run of about 7 minutes of one core, so `make -j8 settle-table` takes a little over an hour on 8 cores; the table must be run again after any change to the core, the bias or their layouts. `make loopstep-long` records the loop after a band change and the restart from the floor at tt, ss_hot and ff_cold into build/loopstep, about 30 minutes of one core per corner.
 
 `make settling` runs the bandstep bench at the five corners into build/settling, about 10 minutes of one core per corner, because its records are too long for CI. `make tables` then writes the datasheet's tables in `doc/tables/` from the run folders of a whole run and of `make settling`.
 
@@ -137,7 +137,7 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | rails | bands 0 and 7 with vtune at 0 V and at vdd, through 10 ohm | vox_max_v, failed_points |
 | edges | band 0 at 1.4 V and band 7 at 0.4 V, for the crossings | f_min_ghz, f_max_ghz, swing_min_vpp, vox_max_v |
 | off | en low, band codes 000 and 111, transient | idd_off_ua |
-| startup | en rising with the supply up, growth from seeded tank noise, and a settled run for the final amplitude | t90_ns, stress_max_v (largest voltage across any varactor oxide, bank switch or pair device), overshoot_pct |
+| startup | en rising with the supply up, growth from seeded tank noise and the loop's free run for 3 us (band 0, and band 7 at tt), and a settled run for the final amplitude | t90_ns, stress_max_v (largest voltage across any varactor oxide, bank switch or pair device), overshoot_pct, swing_free_min_vpp (smallest 20 ns window of swing after the first window past 0.8 Vpp) |
 | tail | one oscillating run with the supply stepped 1.62, 1.80, 1.98 V, the integrator started at its settled voltage | change_pct, tail_ma, f_1v62_mhz, f_1v80_mhz, f_1v98_mhz, pushing_mhz_per_v |
 | bandstep | band code stepped 000 to 111 and 111 to 000 while oscillating, vtune 0.9 V (no row; run outside CI by `make settling`) | settle_up_ns, settle_down_ns, settle_max_ns, f_final_up_mhz, f_final_down_mhz |
 | bias | supply ramp with en high, then en toggled; the tank has the inductor's metal without its inductance, so the core does not oscillate | t_start_ns, kick_gate_v |
@@ -145,13 +145,13 @@ The project needs ngspice (45), Magic (8.3), Icarus Verilog (13), Tcl 8.6 with t
 | gm | the gm cell's admittance at its operating point (no row; run with `signoff sim`) | c_gm_pf, g_gm_ms |
 | model | command bench: block runs of the extracted core, bias and inductor, the real-number model in Icarus at the tune and bands points and over the band plan, and 22 transistor transients | error_max_pct, error_tune_max_pct, error_bands_max_pct, l_diff_nh, r_series_ohm, core_current_ma, bias_delay_ns |
 | noise | bands 0 and 7 at vtune 0.9 V: .ac and .noise at the operating point, the inductor alone, oscillating runs with each varactor group's gates offset, and the loop's part (the integrator node's noise and impedance at 1 MHz, and runs with vint held 5 mV either side of its settled voltage) | pn_1mhz_dbc, pn_tank_dbc, pn_tune_dbc, pn_loop_dbc, q_tank, noise_factor, f0_ghz, amplitude_v, rp_ohm, worst_band, resistor_noise_ratio |
-| settle | every band code: vint held at 0.2 to 1.2 V, the sign change of its holding current narrowed by halvings, a free run and a check run (no row; `make settle-table` writes `benches/integrator_ic.inc` from it) | vint_bandN_v, slope_bandN_mhz_per_v, record_move_max_mhz, unsettled_bands |
+| settle | every band code: vint held at 0.2 to 1.2 V, the sign change of its holding current narrowed by halvings, a 2.4 us free run and a check run (no row; `make settle-table` writes `benches/integrator_ic.inc` from it) | vint_bandN_v, slope_bandN_mhz_per_v, record_move_max_mhz, unsettled_bands |
 | loopstep | a 0.1 V supply step while regulated at tt, ss_hot and ff_cold, and a restart from the floor at ss_hot in band 0 | deviation_pct, settle_ns, restarted, restart_ns |
 | loopstep_long | a band change and the restart, 12 to 14 us (no row; `make loopstep-long`) | overshoot_pct, settle_ns |
-| openloop | aac low: start-up, swing and supply current, then aac raised and lowered while running, at tt | swing_vpp, t90_ns, idd_ma, oscillating, toggle_ratio_min |
+| openloop | aac low: start-up, swing and supply current, then aac raised for 3 us and lowered while running, at tt | swing_vpp, t90_ns, idd_ma, oscillating, toggle_ratio_min |
 | tuneport | .ac from a stiff vtune to each varactor group's bias at 0.4 to 1.4 V | pole_min_mhz |
 
-The tune, bands, rails, edges, startup and bandstep benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes). Four planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, in the schematic and the drawn bias, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; the replica follower's gate resistor on vss instead of vgb in vco_amp, which rails_settled catches; and the tank bus stopped short of the inductor ports, which LVS catches.
+The tune, bands, rails, edges, startup and bandstep benches feed vdd through 1 ohm and 1 nH. Oscillating runs use a 4 ps maximum step, which reads within 0.03% of a 1 ps run (design notes); the free runs of startup and openloop, which follow the loop for microseconds, use 16 ps and tank noise sampled every 200 ps. Four planted faults are patches in `tests/faults/`: the start-up kick device's gate on enb, in the schematic and the drawn bias, which bias_startup catches; the high-end varactor pairs' gates on tap1 instead of tap5, which varactor_oxide_rails catches and which moves the model's frequencies by about -0.8%; the replica follower's gate resistor on vss instead of vgb in vco_amp, which rails_settled catches; and the tank bus stopped short of the inductor ports, which LVS catches.
 
 Every oscillating run starts from the DC operating point with a small fixed kick and measures its frequency in two consecutive 5 ns windows. A point whose windows differ by more than 0.5 MHz has failed and is counted in failed_points. A regulated point starts with the integrating MIM at its settled voltage for the corner and band code, from `benches/integrator_ic.inc`, and also fails when the integrator drifts by more than 0.5 MHz's worth over its record.
 
