@@ -93,12 +93,13 @@ clean:
 
 # settled integrator voltages of the regulated benches, outside CI: about 7 minutes of one core
 # per band code (eight at each main corner, two at each crossing, band 0 at tt at -40 and 85 C, where
-# the tail bench's mismatch rows run), one run per code so that make -j runs them side by side;
+# the tail bench's mismatch rows run) and per rail point of the rails bench (codes 8 to 11 at each
+# main corner), one run per code so that make -j runs them side by side;
 # SETTLE_FLAGS=--schematic runs the schematics. A run is named config+corner+code+temperature
 SETTLE_MAIN := tt ss_cold ss_hot ff_cold ff_hot
 SETTLE_CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_high_cold ff_rc_high_hot ss_rc_low_cold ss_rc_low_hot sf fs
 SETTLE_FLAGS ?=
-SETTLE_RUNS := $(foreach corner,$(SETTLE_MAIN),$(foreach code,0 1 2 3 4 5 6 7,vco+$(corner)+$(code)+nominal)) \
+SETTLE_RUNS := $(foreach corner,$(SETTLE_MAIN),$(foreach code,0 1 2 3 4 5 6 7 8 9 10 11,vco+$(corner)+$(code)+nominal)) \
 	$(foreach corner,$(SETTLE_CROSSINGS),$(foreach code,0 7,vco_crossings+$(corner)+$(code)+nominal)) \
 	vco+tt+0+-40 vco+tt+0+85
 

@@ -22,7 +22,9 @@ foreach band 0 7
       alterparam b1 = 0
       alterparam b2 = 0
     end
-    set code = $band
+    * the settle table's own entries for the rail points, codes 8 to 11
+    let railcode = 8 + 2 * $band / 7 + $rail
+    set code = "$&railcode"
 .include benches/settled_start.inc
     reset
     * dc vtune current from the operating point, because the varactors still

@@ -32,14 +32,30 @@ compose holds values 0.2 0.45 0.7 0.95 1.2
 let count = length(holds)
 let errors = vector(count)
 
-* every band code at the five main corners, bands 0 and 7 at the crossings
-foreach code 0 1 2 3 4 5 6 7
+* every band code at the five main corners, bands 0 and 7 at the crossings, at vtune 0.9 V
+* through 10 kohm; codes 8 to 11 are the rails bench's points at the main corners, band 0 and
+* band 7 with vtune at 0 V and at vdd through 10 ohm, whose balance lies away from vtune 0.9 V
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11
   setplot const
   let wanted = ((($corner_index lt 5) and ($ends_only eq 0)) or ($code eq 0) or ($code eq 7)) and (($only_code lt 0) or ($code eq $only_code))
+  if $code >= 8
+    let wanted = ($corner_index lt 5) and ($ends_only eq 0) and (($only_code lt 0) or ($code eq $only_code))
+  end
   if wanted
-    let bit2 = floor($code / 4)
-    let bit1 = floor(($code - 4 * bit2) / 2)
-    let bit0 = $code - 4 * bit2 - 2 * bit1
+    let band = $code
+    alterparam vt = 0.9
+    alterparam rail = 0
+    alterparam rsource = 10000
+    if $code >= 8
+      let band = 7 * floor(($code - 8) / 2)
+      let railed = $code - 8 - 2 * floor(($code - 8) / 2)
+      alterparam vt = 0
+      alterparam rail = $&railed
+      alterparam rsource = 10
+    end
+    let bit2 = floor(band / 4)
+    let bit1 = floor((band - 4 * bit2) / 2)
+    let bit0 = band - 4 * bit2 - 2 * bit1
     alterparam b0 = $&bit0
     alterparam b1 = $&bit1
     alterparam b2 = $&bit2

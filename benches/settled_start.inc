@@ -1,6 +1,10 @@
 * start voltage, settled voltage and frequency slope of the integrator for band $code at this corner
+* codes 8 to 11 are the rails bench's points, from the table's own part for them after the bands
 * an unknown corner or a missing entry starts at the ceiling and reads -1, which fails the point
 let entry = $corner_index * 8 + $code
+if $code >= 8
+  let entry = rail_entry_base + $corner_index * 4 + $code - 8
+end
 let vint_start = -1
 let vint_settled = -1
 let vint_slope = 0

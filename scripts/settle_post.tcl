@@ -16,7 +16,7 @@ proc settle::read_list {folder} {
             continue
         }
         lassign $line code start found file held
-        if {[llength $line] != 5 || ![string is integer -strict $code] || $code < 0 || $code > 7
+        if {[llength $line] != 5 || ![string is integer -strict $code] || $code < 0 || $code > 11
             || ![string is double -strict $start] || $found ni {0 1}} {
             error "$path: bad line: $line"
         }
