@@ -34,7 +34,7 @@ Pins
    * - aac
      - input
      - CMOS, static
-     - high regulates the swing to its set point; low holds the tail at a fixed share of its ceiling (open loop, for characterisation and as a fallback)
+     - high regulates the swing to its set point; low holds the tail at a fixed share of its ceiling, open loop, for characterisation only: it does not meet the swing row at the slow, hot corner (failing there; 0.76 Vpp at vtune 0.9 V and 0.69 Vpp at 1.4 V at ss_hot in band 0, scratch runs of the extracted core of revision 4b0a7d4)
    * - outp, outn
      - output
      - about 1.2 V common mode
@@ -100,7 +100,9 @@ The swing is differential, peak to peak, across the tune bench's points. The sup
 
    Differential envelope after en at the five corners, band 0, vtune 0.9 V.
 
-The band pins are static. After the band code steps from 000 to 111 or back while the core oscillates at vtune 0.9 V, the frequency settles as below (bandstep bench, run outside CI by ``make settling``). The bank's plates recharge through their dividers, so the time is longest at the slow corners.
+The band pins are static. After the band code steps from 000 to 111 or back while the core oscillates at vtune 0.9 V, the frequency settles as below (bandstep bench, run outside CI by ``make settling`` on revision 5cc71ba, before the amplitude loop). The table holds for the open-loop core only. The bank's plates recharge through their dividers, so the time is longest at the slow corners.
+
+With aac high, a step from 111 to 000 stops the oscillation (failing). In scratch runs of the extracted core of revision 4b0a7d4 at vtune 0.9 V, started regulated in band 7 with the integrator at its settled voltage, the swing is below 0.8 Vpp from about 8 to 107 ns after the edge at tt (below 0.02 Vpp for about 55 ns) and from about 17 to 450 ns at ss_hot (below 0.02 Vpp for about 315 ns). The core restarts by itself as the transconductor lowers vint, and 2 us after the edge it swings 1.53 Vpp at tt and 1.21 Vpp at ss_hot, still below its settled swing in band 0. At ss_hot the window's low side does not act within that time: with no swing, vpeak sits only about 30 mV below vlow, so the comparator's flag rises at about 0.9 V/us.
 
 .. include:: tables/settling.rst
 
@@ -109,7 +111,7 @@ A railed vtune puts at most 1.98 V across any varactor oxide (row varactor_oxide
 Amplitude regulation
 --------------------
 
-With aac high, vco_amp holds the differential swing near its set point by steering the tail below a ceiling of 84 times the reference current. The figures below are from the CI run of revision d96a48f (extracted core and bias), with every regulated point started at its settled integrator voltage. They are not in the tables further down, which are the open-loop core's.
+With aac high, vco_amp holds the differential swing near its set point by steering the tail below a ceiling of 84 times the reference current. The figures below are from the CI run of revision 4b0a7d4 (extracted core and bias), with every regulated point started at its settled integrator voltage. They are not in the tables further down, which are the open-loop core's.
 
 .. list-table::
    :header-rows: 1
@@ -119,33 +121,39 @@ With aac high, vco_amp holds the differential swing near its set point by steeri
      - Regulated swing, tune points
      - Supply current, tune points
      - Start-up to 90%
+     - Smallest swing, 3 us free from en
    * - tt
-     - 1.66 Vpp
-     - 1.59 to 1.68 Vpp
-     - 3.76 mA
-     - 76.2 ns
-   * - ss_cold
-     - 1.66 Vpp
-     - 1.57 to 1.66 Vpp
-     - 3.11 mA
-     - 100.1 ns
-   * - ss_hot
-     - 1.54 Vpp
-     - 1.47 to 1.60 Vpp
-     - 5.47 mA
-     - 133.2 ns
-   * - ff_cold
-     - 1.82 Vpp
-     - 1.78 to 1.80 Vpp
-     - 2.51 mA
-     - 48.8 ns
-   * - ff_hot
      - 1.72 Vpp
-     - 1.67 to 1.74 Vpp
-     - 4.36 mA
-     - 58.8 ns
+     - 1.58 to 1.64 Vpp
+     - 3.70 mA
+     - 74.8 ns
+     - 1.45 Vpp
+   * - ss_cold
+     - 1.73 Vpp
+     - 1.55 to 1.62 Vpp
+     - 3.03 mA
+     - 97.6 ns
+     - 1.47 Vpp
+   * - ss_hot
+     - 1.62 Vpp
+     - 1.43 to 1.57 Vpp
+     - 5.36 mA
+     - 129.8 ns
+     - 1.52 Vpp
+   * - ff_cold
+     - 1.87 Vpp
+     - 1.78 to 1.80 Vpp
+     - 2.55 mA
+     - 48.4 ns
+     - 1.70 Vpp
+   * - ff_hot
+     - 1.77 Vpp
+     - 1.69 to 1.75 Vpp
+     - 4.41 mA
+     - 57.7 ns
+     - 1.43 Vpp
 
-Over the eight crossings the regulated swing is 1.30 to 1.97 Vpp. With aac low at tt the swing is 1.89 Vpp and the supply current 4.27 mA. The loop is slow: its crossover is 2.5 to 39 kHz, so after a 0.1 V supply step the envelope follows the tail by up to 15.6% (tt) before the loop moves, and the start-up from the integrator's ceiling overshoots the settled amplitude by 29% (ss_hot) to 126% (ff_cold), which puts up to 2.45 V on the on-state bank switch. These are open items (``signoff/pending``).
+The last column is the smallest 20 ns window of swing after the first window past 0.8 Vpp, in the startup bench's 3 us run from en with aac high in band 0 (1.49 Vpp in band 7 at tt). After en the integrator starts at a lower stop near the steering edge, so the core starts near its ceiling; a window around the set point drives the integrator hard while vpeak is above it, and pulls it to the stop when the swing stays below about 0.9 Vpp for about 100 ns. Over the eight crossings the regulated swing is 1.30 to 1.95 Vpp. With aac low at tt the swing is 1.89 Vpp and the supply current 4.29 mA. After a 0.1 V supply step the envelope deviates by 3.8% (tt) to 5.7% (ss_hot) and settles within 12 to 39 ns. The noise bench estimates the loop's crossover from its held runs at 24 kHz (ss_hot, band 0) to 127 kHz (ff_cold, band 0). Open items (``signoff/pending``): the start-up from the stop overshoots the settled amplitude by 33% (ss_hot) to 126% (ff_cold), which puts up to 2.45 V on the on-state bank switch; from vint at the supply at ss_hot the core does not restart within 2 us, because the window's low side switches only partly there; and a band step from 111 to 000 stops the core, as the band pins' paragraph above says.
 
 Phase noise
 -----------
@@ -231,6 +239,6 @@ Sources
      - ``make plots`` of revision 5cc71ba
      - drawn layout of vco_core, build/layout/vco_core.gds
 
-The tables and plots below Pins and Operating conditions are those of revision 5cc71ba, the open-loop core before the amplitude loop, and were not written again for this revision: ``make tables`` needs ``make settling`` of the same revision, which was not run. The section Amplitude regulation gives the loop's figures of revision d96a48f.
+The tables and plots below Pins and Operating conditions are those of revision 5cc71ba, the open-loop core before the amplitude loop, and were not written again for this revision: ``make tables`` needs ``make settling`` of the same revision, which was not run. The section Amplitude regulation gives the loop's figures of revision 4b0a7d4.
 
 The tables in ``doc/tables/`` are written by ``make tables`` (``scripts/datasheet_tables.tcl``) and the plots in ``doc/plots/`` by ``make plots`` (``scripts/plots.tcl``) from those run folders, and neither is edited by hand.

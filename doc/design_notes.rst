@@ -568,11 +568,17 @@ The loop was sized in scratch decks on the schematic, with vint held at fixed va
    * - Every regulated bench started with the low comparator's flag high, so its sink pulled vint down by up to 10 uA while the swing built (held runs of the settle bench, scratch).
      - At the bare operating point there is no swing, so the flag sits high.
      - An 8 um MIM on the flag delays the pull by about 100 ns, longer than a swing takes to build, hold clears the flag, and the regulated benches start the flag low by .ic, as they start vint.
+   * - With aac low at ss_hot in band 0 the swing is 0.759 Vpp at vtune 0.9 V and 0.693 Vpp at 1.4 V (scratch runs of the extracted core of revision 4b0a7d4, 500 ns from the operating point).
+     - The open-loop share is about 0.46 of the ceiling at every corner, and ss_hot in band 0 needs more tail than that for 0.8 Vpp; its regulated point steers the least of the five corners.
+     - Not fixed. aac low is for characterisation only, and the pin tables say so (vco_openloop_slow_hot).
+   * - With aac high a band step from 111 to 000 at vtune 0.9 V stops the core: below 0.8 Vpp for about 100 ns at tt and 435 ns at ss_hot (scratch runs of the extracted core of revision 4b0a7d4, started regulated in band 7).
+     - vint settled for band 7 leaves too little tail for band 0. With no swing, vpeak sits only about 30 mV below vlow at ss_hot, so the low side's flag rises at about 0.9 V/us and never switches, and the transconductor alone lowers vint at about 57 mV/us.
+     - Not fixed (vco_loopstep_band_change). Acting on the band pins' edge is the next attempt.
 
 Regulated benches
 -----------------
 
-Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the current that holds it, narrows the bracket by four halvings, holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 2.4 us at a 16 ps step and extrapolates the settled voltage from three means of that run, at 1.2, 1.8 and 2.4 us. An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
+Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noise and the model bench starts with the integrating MIM at its settled voltage for its corner and band code, from ``benches/integrator_ic.inc``; the rails bench's four points (bands 0 and 7 with vtune at 0 V and at vdd through 10 ohm) have entries of their own at the main corners, found by the same runs as codes 8 to 11. ``scripts/settle_table.tcl`` writes that file from the settle bench's runs (``make settle-table``, outside CI), and the file says how each entry was found. The settle bench holds vint at 0.2 to 1.2 V and brackets the sign change of the current that holds it, narrows the bracket by four halvings, holds it 10 mV either side for the slope df/dvint and a closer start, lets the loop run free for 2.4 us at a 16 ps step and extrapolates the settled voltage from three means of that run, at 1.2, 1.8 and 2.4 us. An 80 ns check run from there gives the dip of vint while the oscillation and the detector start, and a point starts that much higher. The deck cannot see the corner's name, so ``benches/corner_index.inc`` tells the five main corners apart by supply and temperature, the typical process at -40 and 85 C likewise (the tail bench's mismatch rows), and the crossings pass a corner_index parameter from signoff/vco_crossings.toml. A point fails, and counts in failed_points, when vint moves from its settled voltage by more than 0.5 MHz's worth (its largest distance over the record times the slope), besides the two-window test.
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +628,11 @@ Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noi
    * - The bias bench with its mismatch and crossing runs took about 44 core-minutes of CI, 66 s a run at tt.
      - Each run simulated the oscillating core for 600 ns at a 20 ps step, which the bias's start-up does not need.
      - The tank gets the inductor's two metal halves without their inductance, and the step is 100 ps: 9 s a run. t_start_ns at tt reads 62.07 ns against 63.51 ns with the oscillating core (the same deck at 20 ps without the inductance also reads 62.07 ns).
+   * - rails_settled read one point at tt: band 7 with vtune at vdd drifted by 0.532 MHz's worth against 0.5 MHz (CI run of revision 4b0a7d4).
+     - The rail points started from the table's voltage for vtune 0.9 V. With the faster transconductor their record sat 0.35 to 0.45 mV below it and still moved about 0.1 mV towards the rail's own balance.
+     - The settle bench finds the rail points' own voltages as codes 8 to 11, and the rails bench starts from them. Band 7 at vdd then settles 5.9 mV below its vtune 0.9 V voltage at tt, and every rail point drifts by at most 0.13 MHz (rails bench at each corner, signoff sim, extracted core of revision d65f225).
    * - The band change in loopstep never settled within its record.
-     - The loop's crossover is 44 to 85 kHz (schematic), so the envelope needs about 10 us after a band change.
+     - The loop of that revision needed about 10 us to settle after a band change (schematic).
      - The CI deck keeps the supply step, and loopstep_long (``make loopstep-long``) records the band change and the restart for 12 to 14 us.
 
 An 8 ps maximum step was checked once against 4 ps on the first 700 ns of loopstep (schematic, tt): vint agreed within 0.01 mV and the envelope within 0.25%, and the run took 77 s against 153 s.
@@ -688,7 +697,9 @@ The open-loop core swung up to 3.2 Vpp at ff_cold, and a larger swing raises the
 Tail current with the loop closed
 ---------------------------------
 
-Before this revision the tail bench failed to run: signoff renames the inner nets of an extracted cell placed at the top of a deck, so ``.ic v(xcore.xamp.vint)`` became xcore.xamp_vint, a node that the joined extraction does not have. The bench now places core, bias and inductor in a wrapper of its own. Run so (``signoff sim signoff/vco.toml tail --corner tt``, extracted core, the table of the smaller bank), the tail with the loop closed and vint held at its settled voltage falls from 3.24 mA at 1.62 V to 2.31 mA at 1.80 V and 1.85 mA at 1.98 V (60.6%), while open loop it moves from 3.94 to 4.02 mA (2.1%). vint holds within 1 mV, the master's pmos diode keeps its source-gate voltage, and the steering gate gatea rises by about 18 mV over the range. Three scratch changes of the extracted netlist left that rise in place: the master's pmos diode and its copies at L 4 um (the tail still fell to 2.02 mA), lvt pmos at L 2 um (1.68 mA), and a cascode on the master nfet with its gate on nbias, alone and with the L 4 um copies (2.12 and 2.31 mA). Its source is not traced yet; the same path sets loopstep's envelope after a supply step. Both rows stand in signoff/pending.
+Before this revision the tail bench failed to run: signoff renames the inner nets of an extracted cell placed at the top of a deck, so ``.ic v(xcore.xamp.vint)`` became xcore.xamp_vint, a node that the joined extraction does not have. The bench now places core, bias and inductor in a wrapper of its own. Run so (``signoff sim signoff/vco.toml tail --corner tt``, extracted core, the table of the smaller bank), the tail with the loop closed and vint held at its settled voltage falls from 3.24 mA at 1.62 V to 2.31 mA at 1.80 V and 1.85 mA at 1.98 V (60.6%), while open loop it moves from 3.94 to 4.02 mA (2.1%). vint holds within 1 mV, the master's pmos diode keeps its source-gate voltage, and the steering gate gatea rises by about 18 mV over the range. Three scratch changes of the extracted netlist left that rise in place: the master's pmos diode and its copies at L 4 um (the tail still fell to 2.02 mA), lvt pmos at L 2 um (1.68 mA), and a cascode on the master nfet with its gate on nbias, alone and with the L 4 um copies (2.12 and 2.31 mA). Its source was not traced; the same path set loopstep's envelope after a supply step.
+
+With the master's 10 um source resistor and the short steering fingers of the loop's present form (Amplitude loop), the tail with vint held changes by 1.41% (ss_hot) to 3.86% (ss_cold) from 1.62 to 1.98 V, and by at most 6.06% in the 30 mismatch samples (tt at -40 C), so tail_supply and tail_supply_mismatch are met; after loopstep's 0.1 V supply step the envelope deviates by 3.8% (tt) to 5.7% (ss_hot) (tail and loopstep benches, extracted core, CI run of revision 4b0a7d4). No run separates the part of the source resistor from that of the steering fingers.
 
 Real-number model with the loop
 -------------------------------

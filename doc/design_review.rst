@@ -215,7 +215,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R19
      - A band change from 111 to 000 at ss_hot, vtune 0.9 V, stops the core: below 0.02 Vpp from 60 to 180 ns after the change, until the low side of the window restarts it (first cut).
      - serious
-     - Not fixed. On the final cells the same change 1.2 us after en (vint at 0.533 V, still settling) leaves the swing below 0.8 Vpp for about 120 ns and below 0.02 Vpp for about 60 ns, and the core restarts before the low side acts (scratch run of the extracted core). Acting on the band pins' edge is the fix.
+     - Not fixed. On the final cells, started regulated in band 7, the same change leaves the swing below 0.8 Vpp for about 435 ns, and the core restarts through the transconductor before the low side acts (scratch run of the extracted core of revision 4b0a7d4). Acting on the band pins' edge is the fix.
      - listed in signoff/pending (vco_loopstep_band_change)
    * - R20
      - vco_amp draws well over the plan's 50 uA near the floor: 73 to 82 uA at ff_cold, and 110 to 134 uA at the fast corners with vint at 1.6 V, because the master current had no limit and is copied three times.
@@ -225,8 +225,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R21
      - From vint at the supply, the restart at ss_hot in band 0 reaches 90% of the settled envelope only near 2 us, at the edge of the loopstep_restart case.
      - serious
-     - The stop's source at eight units and the limiter; the restart is measured by the row.
-     - loopstep (loopstep_restart)
+     - The stop's source at eight units and the limiter; the restart is measured by the row, which the final cells still miss at ss_hot (no restart within 2 us, CI run of revision 4b0a7d4).
+     - loopstep (loopstep_restart), listed in signoff/pending
    * - R22
      - The start-up overshoot still puts more than 1.98 V on the tank at ff_cold (2.098 V in band 7), before vint can act.
      - serious
