@@ -87,7 +87,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11
     end
 
     * first change of sign, narrowed by four halvings to about 16 mv and interpolated there,
-    * because the current jumps by the dead-zone skip's four units where the master wakes;
+    * because the current jumps by the window's units where vpeak crosses vhigh or vlow;
     * without a change, the end with the smaller current
     let start = holds[0]
     if abs(errors[count - 1]) < abs(errors[0])

@@ -21,7 +21,7 @@ A complementary cross-coupled LC oscillator for the frequency synthesizer of a l
 
 ## Results
 
-The figures below come from the CI run of revision 4b0a7d4 in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`). That run stopped after `signoff/vco.toml`, at its rails_settled row, and `signoff run` then ran `signoff/vco_core.toml`, `signoff/vco_bias.toml` and `signoff/vco_crossings.toml` in the same clone. The rails rows come from the rails bench of revision d65f225 at each corner (`signoff sim signoff/vco.toml rails --corner CORNER`), whose rail points start from settle-table entries of their own. vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs. Every regulated point starts from the settle table of the same revision (`make settle-table`, outside CI).
+The figures below come from the CI run of revision 6702702 in a fresh clone with an empty HOME (`.ci/run`, which calls `make test` and so `signoff run` on every configuration in `signoff/`); every row but the rails rows reads the same as in the CI run of revision 4b0a7d4, which the datasheet and `signoff/pending` cite. vco_core and vco_bias are simulated from their extracted layouts (capacitance only, fingers joined by `scripts/merge_fingers.tcl`), and vco_ind, which is not drawn, from its schematic. signoff's own tables word every row of `signoff/vco.toml` and `signoff/vco_crossings.toml` as "on the schematic", because they are configurations of kind models; the cells of each run (`cells.spice` in its folder) open with vco_core and vco_bias "extracted by the project". The five corners of `signoff/vco.toml` are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with res and cap high at ss and low at ff. The worst value over the corners is given with the corner where it occurs. Every regulated point starts from the settle table of the same revision (`make settle-table`, outside CI).
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
