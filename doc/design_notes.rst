@@ -627,7 +627,7 @@ Every regulated point of tune, bands, rails, edges, tail, startup, loopstep, noi
      - The free runs sample the noise every 200 ps and are held to the 16 ps step, about 66000 points per us. t90 at tt read 75.4 ns in the startup bench (extracted core of revision a872736) against 76.2 ns with 10 ps samples and a 4 ps step.
    * - The bias bench with its mismatch and crossing runs took about 44 core-minutes of CI, 66 s a run at tt.
      - Each run simulated the oscillating core for 600 ns at a 20 ps step, which the bias's start-up does not need.
-     - The tank gets the inductor's two metal halves without their inductance, and the step is 100 ps: 9 s a run. t_start_ns at tt reads 62.07 ns against 63.51 ns with the oscillating core (the same deck at 20 ps without the inductance also reads 62.07 ns).
+     - The tank gets the inductor's two metal halves without their inductance, and the step is 100 ps: 9 s a run. t_start_ns at tt read 62.07 ns against 63.51 ns with the oscillating core in scratch runs on the cells before the loop's last changes (the same deck at 20 ps without the inductance also read 62.07 ns); on the final cells the CI run of revision 6702702 reads 62.25 ns.
    * - rails_settled read one point at tt: band 7 with vtune at vdd drifted by 0.532 MHz's worth against 0.5 MHz (CI run of revision 4b0a7d4).
      - The rail points started from the table's voltage for vtune 0.9 V. With the faster transconductor their record sat 0.35 to 0.45 mV below it and still moved about 0.1 mV towards the rail's own balance.
      - The settle bench finds the rail points' own voltages as codes 8 to 11, and the rails bench starts from them. Band 7 at vdd then settles 5.9 mV below its vtune 0.9 V voltage at tt, and every rail point drifts by at most 0.13 MHz (rails bench at each corner, signoff sim, extracted core of revision d65f225).
