@@ -147,11 +147,10 @@ proc amp_columns {} {
     }
 }
 
-# leftmost bus column
+# x of the leftmost bus column
 proc amp_left {} {
     global column
-    set index [tcl::mathfunc::max {*}[lmap {net n} $column {expr {[string is integer $n] ? $n : 0}}]]
-    return [expr {-3.0 - 1.2 * $index}]
+    return [bus_x [lindex [lsort -integer -stride 2 -index 1 $column] end-1]]
 }
 
 # lowest and highest track of a net
